@@ -1,0 +1,4 @@
+Design notes
+============
+
+No design failure has been met yet, because no block has been simulated.
