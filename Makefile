@@ -4,9 +4,17 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS         := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all test signoff pending clean
+.PHONY: all rtl test signoff pending clean
 
-all:
+all: rtl
+
+# conversion control in Icarus and Verilator
+rtl: build/rtl/conversion_control.vvp
+
+build/rtl/conversion_control.vvp: rtl/conversion_control.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+	verilator --lint-only -Wno-WIDTHEXPAND $<
 
 # sign-off of every configuration
 signoff: all
