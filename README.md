@@ -4,7 +4,7 @@ nyapeakslope is one self-triggered readout channel for a CdTe strip detector on 
 
 ## 1 Status
 
-No circuit or bench has been built yet. A first cut of the conversion control (rtl/conversion_control.sv) builds in Icarus and Verilator and is not yet tested. The project holds the locked limits of the specification and its sign-off configuration, and every row of the specification stands open in signoff/pending with its reason. There are no results to quote.
+No circuit or bench has been built yet. A first cut of the conversion control (rtl/conversion_control.sv) compiles in Icarus and passes Verilator lint, and has not been simulated. The project holds the locked limits of the specification and its sign-off configuration, and every row of the specification stands open in signoff/pending with its reason. There are no results to quote.
 
 ## 2 Commands
 
