@@ -4,159 +4,302 @@
 `timescale 1ns / 1ps
 
 module conversion_control #(
-    parameter int WAIT_CYCLES    = 290,
-    parameter int REFRESH_CYCLES = 50000,
-    parameter int RESET_CYCLES   = 16,
-    parameter int QUIET_CYCLES   = 8,
-    parameter int REARM_TIMEOUT  = 255,
-    parameter int RESET_TIMEOUT  = 255,
-    parameter int SYNC_PRESET    = 2
+    parameter int WAIT_CYCLES     = 290,
+    parameter int REFRESH_CYCLES  = 50000,
+    parameter int SETTLE_CYCLES   = 25000,
+    parameter int N_SEARCH        = 16,
+    parameter int OFFSET          = 0,
+    parameter int SPREAD          = 8,
+    parameter int RESET_CYCLES    = 16,
+    parameter int RESET_TIMEOUT   = 64,
+    parameter int SEARCH_TIMEOUT  = 64,
+    parameter int ARM_CYCLES      = 4,
+    parameter int SYNC_CYCLES     = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
     input  logic       force_in,
+    input  logic [4:0] bl,
+    input  logic [3:0] slope,
     output logic       peak,
     output logic       ramp_rst,
     output logic       ramp_run,
     output logic [7:0] code,
     output logic       valid,
-    output logic       busy,
-    output logic       empty
+    output logic       busy
 );
 
-    // reset: asynchronous assertion, synchronous release
+    localparam int LOG2_SEARCH = $clog2(N_SEARCH);
+
+    // SETTLE lasts at least as long as the trim synchroniser, so that a
+    // reset with SETTLE_CYCLES = 0 still sees the trim pins before searching
+    localparam int SETTLE_LEAST = 3;
+
+    // ------------------------------------------------------------------------
+    // reset and input synchronisers
+    // ------------------------------------------------------------------------
     logic [1:0] reset_sync;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
     wire reset_n = reset_sync[1];
 
-    // input synchronisers
     logic [1:0] cmp_sync, force_sync;
+    logic [8:0] trim_meta, trim_sync;
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            cmp_sync   <= 2'b00;
-            force_sync <= 2'b00;
+            cmp_sync   <= '0;
+            force_sync <= '0;
+            trim_meta  <= '0;
+            trim_sync  <= '0;
         end else begin
             cmp_sync   <= {cmp_sync[0], cmp};
             force_sync <= {force_sync[0], force_in};
+            trim_meta  <= {bl, slope};
+            trim_sync  <= trim_meta;
         end
     wire cmp_s   = cmp_sync[1];
     wire force_s = force_sync[1];
 
-    typedef enum logic [2:0] {REARM, IDLE, WAIT, RESET, RUN, LATCH} state_t;
-    state_t state;
+    // ------------------------------------------------------------------------
+    // state
+    // ------------------------------------------------------------------------
+    typedef enum logic [2:0] {SETTLE, SEARCH, PARK, IDLE, WAIT, RESET, RUN, LATCH} state_t;
+    typedef enum logic [1:0] {PHASE_RESET, PHASE_RUN} phase_t;
 
-    // REARM phases: reset the ramp, run it, then watch for quiet
-    typedef enum logic [1:0] {R_RESET, R_RUN, R_QUIET} rearm_t;
-    rearm_t rearm_phase;
-
+    state_t     state;
+    phase_t     phase;
     logic [15:0] timer;
-    logic [7:0]  count;
-    logic        cmp_seen;
+    logic [16:0] refresh_timer;
+    logic [8:0]  count;
+    logic [8:0]  trim_seen;
     logic        force_pending;
     logic        force_last;
+    logic        ramp_run_q;
+    logic        park_extend;
+
+    // search statistics
+    logic [$clog2(N_SEARCH+1)-1:0] searches;
+    logic [15:0] search_sum;
+    logic [8:0]  search_min, search_max;
+    logic        search_bad;
+    logic [8:0]  park_cycles;
+    logic        park_odd;
+
+    wire trim_changed = (trim_sync != trim_seen);
+
+    // average of the searches in half cycles, rounded, plus the offset
+    logic [16:0] average_half;
+    logic signed [17:0] park_target;
+    always_comb begin
+        average_half = (({1'b0, search_sum} << 1) + 17'(N_SEARCH / 2)) >> LOG2_SEARCH;
+        park_target  = $signed({1'b0, average_half}) + 18'(OFFSET);
+        if (park_target < 2)        park_target = 2;
+        else if (park_target > 511) park_target = 511;
+    end
+
+    // one finished search, counted in cycles from the ramp's release
+    task automatic record_search(input logic [8:0] value, input logic timed_out);
+        search_sum <= search_sum + 16'(value);
+        if (value < search_min) search_min <= value;
+        if (value > search_max) search_max <= value;
+        if (timed_out) search_bad <= 1'b1;
+        searches <= searches + 1'b1;
+        phase    <= PHASE_RESET;
+        timer    <= '0;
+        ramp_run_q <= 1'b0;
+        ramp_rst <= 1'b1;
+    endtask
+
+    task automatic start_search();
+        state      <= SEARCH;
+        phase      <= PHASE_RESET;
+        timer      <= '0;
+        searches   <= '0;
+        search_sum <= '0;
+        search_min <= '1;
+        search_max <= '0;
+        search_bad <= 1'b0;
+        ramp_rst   <= 1'b1;
+        ramp_run_q <= 1'b0;
+        peak       <= 1'b0;
+    endtask
+
+    task automatic start_settle();
+        state     <= SETTLE;
+        timer     <= '0;
+        trim_seen <= trim_sync;
+        ramp_rst  <= 1'b0;
+        ramp_run_q <= 1'b0;
+        peak      <= 1'b0;
+    endtask
+
+    task automatic start_park();
+        state    <= PARK;
+        phase    <= PHASE_RESET;
+        timer    <= '0;
+        ramp_rst <= 1'b1;
+        ramp_run_q <= 1'b0;
+        peak     <= 1'b0;
+    endtask
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            state         <= REARM;
-            rearm_phase   <= R_RESET;
+            state         <= SETTLE;
+            phase         <= PHASE_RESET;
             timer         <= '0;
+            refresh_timer <= '0;
             count         <= '0;
-            cmp_seen      <= 1'b0;
+            trim_seen     <= '0;
             force_pending <= 1'b0;
             force_last    <= 1'b0;
+            searches      <= '0;
+            search_sum    <= '0;
+            search_min    <= '1;
+            search_max    <= '0;
+            search_bad    <= 1'b0;
+            park_cycles     <= 9'd2;
+            park_odd      <= 1'b0;
+            peak          <= 1'b0;
+            ramp_rst      <= 1'b0;
+            ramp_run_q    <= 1'b0;
             code          <= '0;
             valid         <= 1'b0;
-            empty         <= 1'b0;
         end else begin
-            // FORCE is latched on its rising edge until served
-            force_last <= force_s;
-            if (force_s && !force_last) force_pending <= 1'b1;
-
             timer <= timer + 16'd1;
+            if (refresh_timer != '1) refresh_timer <= refresh_timer + 17'd1;
+
+            // FORCE is latched in every state and clears VALID at once
+            force_last <= force_s;
+            if (force_s && !force_last) begin
+                force_pending <= 1'b1;
+                valid         <= 1'b0;
+            end
+
             case (state)
-                REARM: case (rearm_phase)
-                    R_RESET: if (timer >= RESET_CYCLES - 1 && cmp_s) begin
-                        rearm_phase <= R_RUN;
-                        timer       <= '0;
-                    end else if (timer >= REARM_TIMEOUT) begin
-                        rearm_phase <= R_QUIET;
-                        timer       <= '0;
+                SETTLE:
+                    if (trim_changed) begin
+                        timer     <= '0;
+                        trim_seen <= trim_sync;
+                    end else if (timer >= 16'(SETTLE_CYCLES) && timer >= 16'(SETTLE_LEAST)) begin
+                        start_search();
                     end
-                    R_RUN: if (!cmp_s || timer >= REARM_TIMEOUT) begin
-                        rearm_phase <= R_QUIET;
-                        timer       <= '0;
-                    end
-                    default: if (force_pending) begin
-                        state         <= WAIT;
-                        force_pending <= 1'b0;
-                        valid         <= 1'b0;
-                        timer         <= '0;
-                    end else if (cmp_s) begin
-                        timer <= '0;
-                    end else if (timer >= QUIET_CYCLES - 1) begin
-                        state <= IDLE;
-                        timer <= '0;
-                    end
+
+                SEARCH: case (phase)
+                    PHASE_RESET:
+                        if (timer >= 16'(RESET_CYCLES - 1) && cmp_s) begin
+                            phase    <= PHASE_RUN;
+                            ramp_rst <= 1'b0;
+                            ramp_run_q <= 1'b1;
+                            count    <= 9'd1;
+                        end else if (timer >= 16'(RESET_TIMEOUT)) begin
+                            // baseline below VRST: the search counts 0
+                            record_search(9'd0, 1'b0);
+                        end
+                    default:
+                        if (!cmp_s) begin
+                            record_search(count, 1'b0);
+                        end else if (count >= 9'(SEARCH_TIMEOUT)) begin
+                            record_search(count, 1'b1);
+                        end else begin
+                            count <= count + 9'd1;
+                        end
                 endcase
 
-                IDLE: if (force_pending) begin
-                    state         <= WAIT;
-                    force_pending <= 1'b0;
-                    valid         <= 1'b0;
-                    timer         <= '0;
-                end else if (cmp_s) begin
-                    state <= WAIT;
-                    valid <= 1'b0;
-                    timer <= '0;
-                end else if (timer >= REFRESH_CYCLES - 1) begin
-                    state       <= REARM;
-                    rearm_phase <= R_RESET;
-                    timer       <= '0;
-                end
+                PARK: case (phase)
+                    PHASE_RESET:
+                        if (timer >= 16'(RESET_CYCLES - 1)) begin
+                            phase    <= PHASE_RUN;
+                            timer    <= '0;
+                            ramp_rst <= 1'b0;
+                            ramp_run_q <= 1'b1;
+                        end
+                    default:
+                        // an odd park ends half a cycle later on the falling edge
+                        if (timer >= 16'(park_cycles - 1)) begin
+                            ramp_run_q <= 1'b0;
+                            state    <= IDLE;
+                            timer    <= '0;
+                        end
+                endcase
 
-                WAIT: if (timer >= WAIT_CYCLES - 1) begin
-                    state    <= RESET;
-                    timer    <= '0;
-                    cmp_seen <= 1'b0;
-                end
+                IDLE:
+                    if (trim_changed) begin
+                        start_settle();
+                    end else if (force_pending) begin
+                        force_pending <= 1'b0;
+                        state         <= WAIT;
+                        timer         <= '0;
+                        peak          <= 1'b1;
+                    end else if (refresh_timer >= 17'(REFRESH_CYCLES)) begin
+                        start_search();
+                    end else if (cmp_s && timer >= 16'(ARM_CYCLES)) begin
+                        state <= WAIT;
+                        timer <= '0;
+                        peak  <= 1'b1;
+                        valid <= 1'b0;
+                    end
 
-                RESET: if (timer >= RESET_CYCLES - 1 && cmp_s) begin
-                    state    <= RUN;
-                    count    <= 8'(SYNC_PRESET);
-                    cmp_seen <= 1'b1;
-                    empty    <= 1'b0;
-                end else if (timer >= RESET_TIMEOUT) begin
-                    // empty conversion: no comparator edge to count
-                    state <= LATCH;
-                    count <= '0;
-                    empty <= 1'b1;
-                end
+                WAIT:
+                    if (timer >= 16'(WAIT_CYCLES - 1)) begin
+                        state    <= RESET;
+                        timer    <= '0;
+                        ramp_rst <= 1'b1;
+                    end
 
-                RUN: if ((cmp_seen && !cmp_s) || count == 8'd255) begin
-                    state <= LATCH;
-                end else begin
-                    count <= count + 8'd1;
-                end
+                RESET:
+                    if (timer >= 16'(RESET_CYCLES - 1) && cmp_s) begin
+                        state    <= RUN;
+                        ramp_rst <= 1'b0;
+                        ramp_run_q <= 1'b1;
+                        count    <= 9'd1;
+                    end else if (timer >= 16'(RESET_TIMEOUT)) begin
+                        // empty conversion: CMP never rose
+                        state    <= LATCH;
+                        ramp_rst <= 1'b0;
+                        count    <= '0;
+                    end
+
+                RUN:
+                    if (!cmp_s || count >= 9'(255 + SYNC_CYCLES)) begin
+                        state    <= LATCH;
+                        ramp_run_q <= 1'b0;
+                    end else begin
+                        count <= count + 9'd1;
+                    end
 
                 default: begin
-                    code        <= count;
-                    valid       <= 1'b1;
-                    state       <= REARM;
-                    rearm_phase <= R_RESET;
-                    timer       <= '0;
+                    // the synchroniser's cycles are taken off; a real code is never 0
+                    if (count == '0)                     code <= 8'd0;
+                    else if (count <= 9'(SYNC_CYCLES))   code <= 8'd1;
+                    else                                 code <= 8'(count - 9'(SYNC_CYCLES));
+                    if (!(force_s && !force_last)) valid <= 1'b1;
+                    peak <= 1'b0;
+                    if (trim_changed) start_settle();
+                    else              start_park();
                 end
             endcase
+
+            // accepted searches set the park level and restart the refresh period
+            if (state == SEARCH && searches == $bits(searches)'(N_SEARCH)) begin
+                if (!search_bad && (search_max - search_min) <= 9'(SPREAD)) begin
+                    park_cycles     <= 9'(park_target[8:1]);
+                    park_odd      <= park_target[0];
+                    refresh_timer <= '0;
+                    start_park();
+                end else begin
+                    start_search();
+                end
+            end
         end
 
-    // outputs
-    always_comb begin
-        peak     = (state == WAIT) || (state == RESET) || (state == RUN) || (state == LATCH);
-        ramp_rst = (state == RESET) || (state == REARM && rearm_phase == R_RESET);
-        ramp_run = (state == RUN)   || (state == REARM && rearm_phase == R_RUN);
-        busy     = (state != IDLE);
-    end
+    // half-cycle extension of an odd park
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n) park_extend <= 1'b0;
+        else          park_extend <= ramp_run_q && park_odd && state == PARK && phase == PHASE_RUN;
+
+    assign ramp_run = ramp_run_q | park_extend;
+    assign busy     = (state != IDLE) || force_pending;
 
 endmodule
