@@ -17,7 +17,7 @@ all: leaves rtl
 # ----------------------------------------------------------------------------
 # xschem needs a writable HOME with a .xschem folder, and parallel runs need
 # the undo buffer in memory.
-leaves: $(NETLISTS)
+leaves: $(NETLISTS) $(OPENED)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem build/xschem_home/.xschem
@@ -25,13 +25,21 @@ build/xschem/%.spice: xschem/%.sch
 	    -o build/xschem --tcl "set top_is_subckt 1; set undo_type memory" $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
+# loops that close inside a cell, opened for the Tian probe
+OPENED := build/bench/peak_hold_open.spice
+
+build/bench/peak_hold_open.spice: build/xschem/peak_hold.spice scripts/open_loop.py
+	@mkdir -p build/bench
+	python3 scripts/open_loop.py $< peak_hold XM6 2 $@
+
 # ----------------------------------------------------------------------------
 # conversion control
 # ----------------------------------------------------------------------------
 # Icarus image for d_cosim, a real Verilator build, and kit cells by Yosys
 RTL := rtl/conversion_control.sv
 
-rtl: build/rtl/control_bench.vvp build/rtl/verilator/Vconversion_control build/rtl/control_gates.v
+rtl: build/rtl/control_bench.vvp build/rtl/verilator/Vconversion_control build/rtl/control_gates.v \
+     build/rtl/control_bench_gates.spice
 
 build/rtl/control_bench.vvp: bench/control_bench.sv $(RTL)
 	@mkdir -p build/rtl
@@ -45,9 +53,22 @@ build/rtl/verilator/Vconversion_control: $(RTL) rtl/verilator_main.cpp
 
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
 build/rtl/control_gates.v: $(RTL) rtl/synth.tcl
 	@mkdir -p build/rtl
-	TMPDIR=/tmp STDCELL_LIB=$(STDCELL_LIB) yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
+	TMPDIR=/tmp STDCELL_LIB=$(STDCELL_LIB) SYNTH_TOP=conversion_control SYNTH_SOURCES="$(RTL)" \
+	    SYNTH_OUT=$@ yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
+
+# the bench variant at transistor level, for the power bench
+build/rtl/control_bench_gates.v: bench/control_bench.sv $(RTL) rtl/synth.tcl
+	@mkdir -p build/rtl
+	TMPDIR=/tmp STDCELL_LIB=$(STDCELL_LIB) SYNTH_TOP=control_bench \
+	    SYNTH_SOURCES="bench/control_bench.sv $(RTL)" \
+	    SYNTH_OUT=$@ yosys -q -l build/rtl/synth_bench.log -c rtl/synth.tcl
+
+build/rtl/control_bench_gates.spice: build/rtl/control_bench_gates.v scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py $< $(STDCELL_SPICE) $@
 
 # ----------------------------------------------------------------------------
 # sign-off

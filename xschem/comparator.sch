@@ -122,4 +122,10 @@ C {lab_pin.sym} 420 630 0 0 {name=l73 lab=out}
 C {lab_pin.sym} 380 600 0 0 {name=l74 lab=nodey}
 C {lab_pin.sym} 420 570 0 0 {name=l75 lab=vddd}
 C {lab_pin.sym} 420 600 0 0 {name=l76 lab=vddd}
-T {comparator : continuous-time, output on VDDD} 0 -500 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 570 0 0 {name=l77 lab=out}
+C {lab_pin.sym} 600 630 0 0 {name=l78 lab=vss}
+T {wire to the control} 560 650 0 0 0.15 0.15 {}
+T {============================================================
+comparator.sch : continuous-time, output on VDDD
+============================================================} 0 -560 0 0 0.3 0.3 {}

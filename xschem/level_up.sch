@@ -70,4 +70,14 @@ C {lab_pin.sym} 180 300 0 0 {name=l38 lab=nodeb}
 C {lab_pin.sym} 220 270 0 0 {name=l39 lab=vdda}
 C {lab_pin.sym} 220 300 0 0 {name=l40 lab=vdda}
 T {drives a few 100 fF} 160 350 0 0 0.15 0.15 {}
-T {level_up : contention-free 1.2 V to VDDA shifter} 0 -500 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 270 0 0 {name=l41 lab=out}
+C {lab_pin.sym} 400 330 0 0 {name=l42 lab=vss}
+T {wire to the analog block} 360 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 270 0 0 {name=l43 lab=outb}
+C {lab_pin.sym} 600 330 0 0 {name=l44 lab=vss}
+T {wire to the analog block} 560 350 0 0 0.15 0.15 {}
+T {============================================================
+level_up.sch : contention-free 1.2 V to VDDA shifter
+============================================================} 0 -560 0 0 0.3 0.3 {}

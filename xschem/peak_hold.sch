@@ -1,0 +1,122 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=in}
+C {opin.sym} -400 -360 0 0 {name=p2 lab=out}
+C {ipin.sym} -400 -320 0 0 {name=p3 lab=peak}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=peakb}
+C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdda}
+C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
+C {iopin.sym} -400 -160 0 0 {name=p7 lab=ibias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {bias diode, 10 uA} -40 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=pbias}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=ibias}
+C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
+T {2.5 uA to the PMOS diode} 160 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M3 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=l9 lab=pbias}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=pbias}
+C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=vdda}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdda}
+T {PMOS bias diode} 360 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 30 0 0 {name=l13 lab=tail}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=pbias}
+C {lab_pin.sym} 620 -30 0 0 {name=l15 lab=vdda}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdda}
+T {tail 5 uA} 560 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M5 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 30 0 0 {name=l17 lab=nodea}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=in}
+C {lab_pin.sym} 820 -30 0 0 {name=l19 lab=tail}
+C {lab_pin.sym} 820 0 0 0 {name=l20 lab=tail}
+T {PMOS pair: input down to 0.55 V} 760 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=M6 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 30 0 0 {name=l21 lab=drive}
+C {lab_pin.sym} 980 0 0 0 {name=l22 lab=out}
+C {lab_pin.sym} 1020 -30 0 0 {name=l23 lab=tail}
+C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=tail}
+T {body on tail for headroom} 960 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=nodea}
+C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=nodea}
+C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vss}
+T {mirror load} 1160 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=M8 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=drive}
+C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=nodea}
+C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vss}
+T {mirror load} 1360 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l33 lab=mirror}
+C {lab_pin.sym} -20 300 0 0 {name=l34 lab=drive}
+C {lab_pin.sym} 20 330 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vss}
+T {2.5 uA at the load density} -40 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 300 0 0 {name=M10 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 330 0 0 {name=l37 lab=mirror}
+C {lab_pin.sym} 180 300 0 0 {name=l38 lab=mirror}
+C {lab_pin.sym} 220 270 0 0 {name=l39 lab=vdda}
+C {lab_pin.sym} 220 300 0 0 {name=l40 lab=vdda}
+T {one-sided mirror} 160 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=M15 l=4u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 330 0 0 {name=l41 lab=mirror}
+C {lab_pin.sym} 380 300 0 0 {name=l42 lab=pbias}
+C {lab_pin.sym} 420 270 0 0 {name=l43 lab=vdda}
+C {lab_pin.sym} 420 300 0 0 {name=l44 lab=vdda}
+T {0.5 uA bleed: Ch charger off below it} 360 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=M11 l=1u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 330 0 0 {name=l45 lab=out}
+C {lab_pin.sym} 580 300 0 0 {name=l46 lab=mirror}
+C {lab_pin.sym} 620 270 0 0 {name=l47 lab=vdda}
+C {lab_pin.sym} 620 300 0 0 {name=l48 lab=vdda}
+T {x4 output device onto Ch} 560 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M12 l=2u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l49 lab=out}
+C {lab_pin.sym} 780 300 0 0 {name=l50 lab=sink}
+C {lab_pin.sym} 820 330 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 820 300 0 0 {name=l52 lab=vss}
+T {8 uA sink, track only} 760 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=M13 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 0 {name=l53 lab=ibias}
+C {lab_pin.sym} 980 300 0 0 {name=l54 lab=peakb}
+C {lab_pin.sym} 1020 330 0 0 {name=l55 lab=sink}
+C {lab_pin.sym} 1020 300 0 0 {name=l56 lab=vss}
+T {sink gate on in track} 960 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=M14 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 0 {name=l57 lab=sink}
+C {lab_pin.sym} 1180 300 0 0 {name=l58 lab=peak}
+C {lab_pin.sym} 1220 330 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 1220 300 0 0 {name=l60 lab=vss}
+T {sink off in hold} 1160 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1400 300 0 0 {name=R1 w=0.5e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 270 0 0 {name=l61 lab=out}
+C {lab_pin.sym} 1400 330 0 0 {name=l62 lab=hold}
+T {20 kOhm: zero for the loop} 1360 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=l63 lab=hold}
+C {lab_pin.sym} 0 630 0 0 {name=l64 lab=vss}
+T {Ch 2 pF} -40 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=C2 model=cap_cmim w=19.5e-6 l=19.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 570 0 0 {name=l65 lab=drive}
+C {lab_pin.sym} 200 630 0 0 {name=l66 lab=vss}
+T {570 fF dominant pole} 160 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 570 0 0 {name=l67 lab=out}
+C {lab_pin.sym} 400 630 0 0 {name=l68 lab=vss}
+T {wire to the comparator} 360 650 0 0 0.15 0.15 {}
+T {============================================================
+peak_hold.sch : track and one-sided peak hold
+============================================================} 0 -560 0 0 0.3 0.3 {}
