@@ -1,0 +1,122 @@
+VRST buffer loop gain and output resistance
+* ============================================================================
+* loop_ramp.sp : VRST buffer margin with Cr off and on, output resistance
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* supplies and references
+* ----------------------------------------------------------------------------
+vdda    vdda   0       {vdd}
+
+* Each case is its own copy, so all share one operating point. An op taken
+* after switching the reset from the control section failed to converge at ss.
+* The ramp is stopped at SLOPE = 8 in every case.
+
+* ----------------------------------------------------------------------------
+* case a: Cr off, test signal at the tap
+* ----------------------------------------------------------------------------
+irefa   vdda  irefa  10u
+xbiasa  irefa vbla tapa ibca ibsa ibha ibka ibra ibda vdda 0  bias
+xl1a    ibca ibca 0 0  sg13_hv_nmos w=8u l=4u ng=2
+xl2a    ibsa ibsa 0 0  sg13_hv_nmos w=8u l=4u ng=2
+xl3a    ibha ibha 0 0  sg13_hv_nmos w=8u l=4u ng=2
+xl4a    ibka ibka 0 0  sg13_hv_nmos w=8u l=4u ng=2
+xl5a    ibda ibda 0 0  sg13_hv_nmos w=8u l=4u ng=2
+vtapa   tapa vrst_tapa dc 0 ac 1
+vrsta   rstina  0 0
+vrstba  rstbina 0 {vdd}
+rrsta   rstina  rsta  1k
+rrstba  rstbina rstba 1k
+xduta   rampa rsta rstba 0 vdda 0 0 0 vdda vrst_tapa vdda 0 ibra  ramp
+xcmpa   vdda rampa vdda vdda  sg13_hv_pmos w=4u l=1u ng=1
+
+* The parked ramp floats at DC, so it is held near VRST for the op.
+rholda    rampa tapa 1g
+
+* ----------------------------------------------------------------------------
+* case b: Cr on through the reset switch, test signal at the tap
+* ----------------------------------------------------------------------------
+irefb   vdda  irefb  10u
+xbiasb  irefb vblb tapb ibcb ibsb ibhb ibkb ibrb ibdb vdda 0  bias
+xl1b    ibcb ibcb 0 0  sg13_hv_nmos w=8u l=4u ng=2
+xl2b    ibsb ibsb 0 0  sg13_hv_nmos w=8u l=4u ng=2
+xl3b    ibhb ibhb 0 0  sg13_hv_nmos w=8u l=4u ng=2
+xl4b    ibkb ibkb 0 0  sg13_hv_nmos w=8u l=4u ng=2
+xl5b    ibdb ibdb 0 0  sg13_hv_nmos w=8u l=4u ng=2
+vtapb   tapb vrst_tapb dc 0 ac 1
+vrstb   rstinb  0 {vdd}
+vrstbb  rstbinb 0 0
+rrstb   rstinb  rstb  1k
+rrstbb  rstbinb rstbb 1k
+xdutb   rampb rstb rstbb 0 vdda 0 0 0 vdda vrst_tapb vdda 0 ibrb  ramp
+xcmpb   vdda rampb vdda vdda  sg13_hv_pmos w=4u l=1u ng=1
+
+* ----------------------------------------------------------------------------
+* case c: Cr on, test current into the buffer output
+* ----------------------------------------------------------------------------
+irefc   vdda  irefc  10u
+xbiasc  irefc vblc tapc ibcc ibsc ibhc ibkc ibrc ibdc vdda 0  bias
+xl1c    ibcc ibcc 0 0  sg13_hv_nmos w=8u l=4u ng=2
+xl2c    ibsc ibsc 0 0  sg13_hv_nmos w=8u l=4u ng=2
+xl3c    ibhc ibhc 0 0  sg13_hv_nmos w=8u l=4u ng=2
+xl4c    ibkc ibkc 0 0  sg13_hv_nmos w=8u l=4u ng=2
+xl5c    ibdc ibdc 0 0  sg13_hv_nmos w=8u l=4u ng=2
+vtapc   tapc vrst_tapc dc 0 ac 0
+vrstc   rstinc  0 {vdd}
+vrstbc  rstbinc 0 0
+rrstc   rstinc  rstc  1k
+rrstbc  rstbinc rstbc 1k
+xdutc   rampc rstc rstbc 0 vdda 0 0 0 vdda vrst_tapc vdda 0 ibrc  ramp
+xcmpc   vdda rampc vdda vdda  sg13_hv_pmos w=4u l=1u ng=1
+iinjc     0 xdutc.vrst dc 0 ac 1
+
+* ----------------------------------------------------------------------------
+* measurements
+* ----------------------------------------------------------------------------
+* The buffer's feedback is a wire inside the cell, so the loop is not broken.
+* Its loop gain is taken as T = H/(1 - H), H being the closed-loop gain from the
+* tap. A Tian probe on a cut copy of the cell gave more margin at tt (78
+* against 65 deg), so this figure is the conservative one.
+.control
+ac dec 40 1k 2g
+
+* Cr off
+let t = (v(xduta.vrst) / v(vrst_tapa)) / (1 - v(xduta.vrst) / v(vrst_tapa))
+let tmag = mag(t)
+let tph = 180 / pi * cph(t)
+meas ac ugf_off when tmag=1 fall=1
+meas ac ph_off find tph at=$&ugf_off
+let pm_off_deg = 180 + ph_off
+let ugf_off_mhz = ugf_off / 1e6
+let a0_db = db(tmag[0])
+echo "pm_off_deg = $&pm_off_deg"
+echo "ugf_off_mhz = $&ugf_off_mhz"
+echo "a0_db = $&a0_db"
+
+* Cr on
+let t = (v(xdutb.vrst) / v(vrst_tapb)) / (1 - v(xdutb.vrst) / v(vrst_tapb))
+let tmag = mag(t)
+let tph = 180 / pi * cph(t)
+meas ac ugf_on when tmag=1 fall=1
+meas ac ph_on find tph at=$&ugf_on
+let pm_on_deg = 180 + ph_on
+let ugf_on_mhz = ugf_on / 1e6
+echo "pm_on_deg = $&pm_on_deg"
+echo "ugf_on_mhz = $&ugf_on_mhz"
+
+let pm_deg = pm_off_deg
+if pm_on_deg < pm_off_deg
+  let pm_deg = pm_on_deg
+end
+echo "pm_deg = $&pm_deg"
+
+* output resistance with Cr on
+let zout = mag(v(xdutc.vrst))
+meas ac rout_1khz find zout at=1k
+meas ac rout_1mhz find zout at=1meg
+let rout_kohm = rout_1khz / 1e3
+let rout_1mhz_kohm = rout_1mhz / 1e3
+echo "rout_kohm = $&rout_kohm"
+echo "rout_1mhz_kohm = $&rout_1mhz_kohm"
+.endc
+.end
