@@ -68,6 +68,10 @@ cl0 code0 0 20f
 clv valid 0 20f
 clb busy  0 20f
 
+* The stopped ramp has no DC path, so the operating point starts it near
+* VRST; the control resets it at once.
+.ic v(xch.xcore.ramp)=0.68
+
 * ----------------------------------------------------------------------------
 * measurements
 * ----------------------------------------------------------------------------

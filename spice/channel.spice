@@ -45,7 +45,7 @@ xbuf_busy  BUSY  a_busy  VDDD VSS sg13g2_buf_1
 
 * One threshold per bridge: a band lets Icarus see each clock edge twice.
 .model bridge_in  adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
-.model bridge_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
+.model bridge_out dac_bridge out_low=0 out_high={vddd} out_undef=0
 + t_rise=200p t_fall=200p input_load=1f
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control_bench.vvp"] delay=100p
 .ends channel

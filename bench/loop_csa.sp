@@ -1,0 +1,70 @@
+charge amplifier loop gain with the 10 pF strip
+* ============================================================================
+* loop_csa.sp : CSA loop margin, Tian probe at the feedback node
+* ============================================================================
+
+.param ileak=1e-10
+
+* ----------------------------------------------------------------------------
+* supplies and references
+* ----------------------------------------------------------------------------
+vdda    vdda    0       {vdd}
+ibcsa   vdda    ibcsa   10u
+ibsh    vdda    ibsh    10u
+ishape  vdda    ishape  10u
+vladder ladder  0       0.7
+rladder ladder  vbl     70k
+cladder vbl     0       10p
+vpeak   peak    0       0
+vpeakb  peakb   0       {vdd}
+ibl     vdda    bladj   0
+
+* ----------------------------------------------------------------------------
+* detector and amplifier, loaded by the shaper
+* ----------------------------------------------------------------------------
+cdet    in      0       10p
+ileak   0       in      {ileak}
+vinj    inj     0       0
+xcsa    in  out  inj  vgf  vdda  0  ibcsa  fb  csa
+xsh     out sout bladj peak peakb vbl vgf vdda 0 ibsh ishape shaper
+cload   sout    0       100f
+
+* loop broken between the amplifier output and the feedback network
+vprobe  fb      out     dc 0 ac 1
+iprobe  0       fb      dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* measurements
+* ----------------------------------------------------------------------------
+.control
+set noaskquit
+ac dec 40 100 1g
+let vx1 = v(fb)
+let ix1 = i(vprobe)
+let amp = abs(v(out)/v(in))
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 100 1g
+let vx2 = v(fb)
+let ix2 = i(vprobe)
+let d = 2*(ac1.ix1*vx2 - ac1.vx1*ix2) + ac1.vx1 + ix2
+let t = -1/(1 - 1/d)
+let mag = abs(t)
+let ph = 180/pi*cph(t)
+meas ac fu when mag=1 fall=1
+meas ac phu find ph at=fu
+let pm_deg = 180 + phu
+let ugf_mhz = fu/1e6
+* A0 from the open-loop gain at 1 kHz, and beta from T over A at 400 kHz
+* where both the feedback and the input are capacitive.
+let beta = mag[136]/ac1.amp[136]
+let a0 = ac1.amp[40]
+let a0_beta = a0*beta
+let beta_inv = 1/beta
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "a0 = $&a0"
+echo "beta_inv = $&beta_inv"
+echo "a0_beta = $&a0_beta"
+.endc
+.end
