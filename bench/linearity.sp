@@ -64,7 +64,7 @@ foreach start 2 16 30 44 58
   let t_base = ($start - 0.05) * 1e-6
   let t_read = ($start + 5.85) * 1e-6
   let t_from = $start * 1e-6
-  let t_to = ($start + 10) * 1e-6
+  let t_to = ($start + 5.8) * 1e-6
   meas tran base find v(xfe.held) at=$&t_base
   meas tran held find v(xfe.held) at=$&t_read
   meas tran shaper_top max v(xfe.shaper_out) from=$&t_from to=$&t_to

@@ -1,4 +1,144 @@
 Design notes
 ============
 
-No design failure has been met yet, because no block has been simulated.
+Each entry is a design failure met while building the channel, with its
+cause and its fix. Figures name the bench and corner that showed them.
+
+Charge amplifier
+----------------
+
+Low open-loop gain
+   The first folded cascode had an A0 of about 3800. Cascodes were added on
+   the input device and on the folding current sink.
+
+Stuck at VDDA
+   A wrong cascode bias allowed a second operating point with the output at
+   VDDA. The bias was resized.
+
+Extra feedback capacitance
+   The well of the feedback MOS sat on the input and added about 5 fF to
+   Cf. The well was moved to the output side.
+
+Noise of the folding current sink (open)
+   The noise bench gave an ENC of 1063 e at tt, four times the limit. The
+   CSA output noise is about 4.7 uV/rtHz at 100 kHz, which is 13 nV/rtHz
+   at the input instead of about 1 nV/rtHz for the input device. The
+   folding sink mirrors the 10 uA reference 57 times from an undegenerated
+   diode, so the diode's channel noise reaches the folding node 57 times
+   larger, several times the input device's own noise. The sink needs
+   source degeneration and a filtered gate, and the reference branch the
+   same ratio of degeneration.
+
+Pole-zero copies and loop gain (open)
+   The 16 copies of the feedback MOS in the pole-zero network load the CSA
+   output, so A0 times beta is 67.9 at ff_3v6_70c against 100 needed.
+
+Shaper
+------
+
+Holder offset
+   Mirrors whose ratio was set by channel length did not hold their ratio
+   in weak inversion, and the holder settled 16 to 22 mV off VBL. The
+   mirrors now use equal lengths and matched fingers, and the offset is
+   about 4 mV.
+
+Baseline step through the output load
+   A BL step pulled the output down 160 mV through the 400 kOhm load. A
+   mirrored copy of the trim current is fed back into the output.
+
+Large peaks wrong by a quarter
+   The 6 fC peak was first 31% high and then 24% low while the range and
+   current of the CR transconductor were adjusted. The slewing CR pushes
+   large peaks up and the slewing low-pass pulls them down.
+
+Output stage gain
+   Body effect in an NMOS output pair gave a gain of 3 instead of 4.6 and a
+   rising top end. The pair became PMOS with its wells on the sources.
+
+PMOS bias line
+   At 1 um length the PMOS bias line ran 35% high, and it was moved to
+   2 um.
+
+Peak hold
+---------
+
+Held value crept up in hold
+   A symmetric OTA whose output was switched to one side in hold left half
+   its tail current charging Ch at balance. The output became a gain stage
+   driving an NMOS into a PMOS diode and a x4 mirror as the one-sided
+   device, with 20 kOhm in series with Ch for a zero.
+
+Miller capacitor ruled out
+   A capacitor across the output device couples about 1 V times Cc/Ch onto
+   the held value. The dominant pole is a 570 fF capacitor from the OTA
+   output to VSS.
+
+Low phase margin
+   With 5 kOhm in series with Ch the crossover sat on the zero (33 deg).
+   20 kOhm and the 570 fF capacitor give 53 to 57 deg.
+
+Upward droop in hold
+   Leakage of the off NMOS was copied four times into Ch, about 0.16 mV/us
+   at 27 C. A 0.5 uA bleed onto the mirror diode keeps the output device
+   off, and the droop is now 0.0026 mV/us at ff_3v6_70c.
+
+Jump when hold is asserted (open)
+   With a flat input at 0.70 V, asserting PEAK raised the held value by
+   47 mV at tt. In track mode the one-sided device sources the 8 uA of the
+   track sink, and when hold removes the sink that current keeps charging
+   Ch until the loop reacts. A forced conversion read 31 codes instead of
+   about 10, and 0.25 fC was held at the jump level (linearity bench, tt,
+   1.38% INL).
+
+Comparator
+----------
+
+Slow at the top of the input range
+   The first-stage output saturated near the tail at a 1.65 V input and had
+   to swing back, 14 ns slower than at the bottom. An NMOS clamp cut the
+   difference to about 9 ns.
+
+Level shifter
+-------------
+
+Slow falling edge
+   Pull-ups of 0.3/4 um gave an 8 ns falling edge. At 0.5/2 um it is 3 to
+   4.7 ns, and the shifter still flips at mos_sf, -20 C, VDDA 3.6 V and
+   VDDD 1.08 V.
+
+Ramp, bias and baseline DAC
+---------------------------
+
+VBL kicked by each ramp reset
+   VRST jumps 0.6 V and the buffer's input pair carried it through the tail
+   into the ladder tap, 8 mV on VBL. A smaller input pair and 1 pF from the
+   tail to VDDA bring it to 1.5 mV.
+
+VBL - VRST short of 22 mV
+   The stopped ramp current parked on VRST pulled it up, and the gap was
+   16 mV. A matching current into the buffer's mirror diode restores 21 mV.
+
+Buffer output resistance
+   At W/L 8 the VRST buffer had 17.8 kOhm. W/L 24 gives 11.7 kOhm.
+
+SLOPE step spread
+   LSB devices 0.32 um wide tracked the main copy poorly, and the step moved
+   from 1.10% to 1.33% over corners. Every ramp PMOS uses 1 um fingers and
+   each LSB is six devices in series, which gives 1.175 to 1.182%.
+
+Start and stop delays of the wrong sign
+   The run switch coupled onto Cr, giving -6.8 and -4.3 ns. A dummy switch
+   driven by runb gives +2.6 and +1.8 ns.
+
+Ramp slope mismatch
+   Bias copies from 128 um2 PMOS gave 1.8% sigma of slope. They are 512 um2
+   in the bias cell.
+
+Channel
+-------
+
+Operating point of the whole channel
+   The stopped ramp node has no DC path, and the control's outputs are 0 at
+   the operating point, so the channel's transient operating point failed.
+   The channel benches start the ramp node with an initial condition near
+   VRST, and the control resets the ramp at once.

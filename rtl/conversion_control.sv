@@ -8,7 +8,7 @@ module conversion_control #(
     parameter int REFRESH_CYCLES  = 50000,
     parameter int SETTLE_CYCLES   = 25000,
     parameter int N_SEARCH        = 16,
-    parameter int OFFSET          = 0,
+    parameter int OFFSET          = 3,
     parameter int SPREAD          = 8,
     parameter int RESET_CYCLES    = 16,
     parameter int RESET_TIMEOUT   = 64,

@@ -1,15 +1,90 @@
 # nyapeakslope
 
-nyapeakslope is one self-triggered readout channel for a CdTe strip detector on IHP SG13G2, to be shipped as a hard macro with production trim. A charge-sensitive amplifier feeds a slew-limited CR-RC2 shaper whose transconductor resistors limit their current, so large charges peak later. A peak detect-and-hold catches whatever peak arrives, and a Wilkinson ramp with one comparator converts the held value into an 8-bit code.
+nyapeakslope is one self-triggered readout channel for a CdTe strip detector on IHP SG13G2, to be shipped as a hard macro with production trim. A charge-sensitive amplifier (CSA) integrates the charge of a 10 pF strip. A pole-zero network and a second-order shaper, whose resistors are transconductors with a limited output current, shape it. Large charges make the transconductors slew, so their peak comes later as the charge grows. A one-sided peak detect-and-hold catches whatever peak arrives, and a Wilkinson ramp with one continuous-time comparator converts the held value into an 8-bit code at 50 MHz.
+
+The same comparator is the hit discriminator. While idle the ramp is parked a few codes above the baseline that the comparator sees, at a level that the control finds itself by searching from below the baseline and averaging. A slow baseline holder servoes the shaper output to VBL and is frozen while a peak is held.
 
 ## 1 Status
 
-No circuit or bench has been built yet. A first cut of the conversion control (rtl/conversion_control.sv) compiles in Icarus and passes Verilator lint, and has not been simulated. The project holds the locked limits of the specification and its sign-off configuration, and every row of the specification stands open in signoff/pending with its reason. There are no results to quote.
+Every analog leaf has a first-cut schematic, and the whole channel converts a 6 fC event in ngspice at the typical corner, with the conversion control running in d_cosim. The figures below come from the runs named beside them. Several rows of the specification are not met yet, and each stands in `signoff/pending` with its reason. CI prints that list.
 
-## 2 Commands
+## 2 Pins
 
-The tests run with the command below, which runs sign-off on each configuration in signoff/ and prints the open items.
+The macro has the pins below. Logic pins swing between VSS and VDDD, and analog pins are referred to VSS.
+
+| Pin | Dir | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog supply |
+| VDDD | supply | 1.08 to 1.32 V | logic supply |
+| VSS | supply | 0 V | common ground and substrate |
+| IN | in | analog | strip input, positive charge (holes) |
+| INJ | in | analog | test-pulse input, a step of Q/Cinj (Cinj = 50 fF) |
+| IBIAS | in | 10 uA into the pin | reference for every bias but the shaper's |
+| ISHAPE | in | 10 uA into the pin | reference for the shaper's transconductors |
+| CLK | in | VDDD | 50 MHz conversion clock |
+| RST_N | in | VDDD | reset, asserted asynchronously, released synchronously |
+| FORCE | in | VDDD | forced conversion, latched until served |
+| BL[4:0] | in | VDDD | baseline DAC code, 16 is no shift, half a code a step |
+| SLOPE[3:0] | in | VDDD | ramp slope trim, 1.2% a step, 7.5 is nominal |
+| CODE[7:0] | out | VDDD | converted code, stable while VALID is high, 0 for an empty conversion |
+| VALID | out | VDDD | high from the code latch until the next hit or FORCE |
+| BUSY | out | VDDD | high from a hit until idle, while FORCE is pending and during every settle and search |
+
+## 3 Operation
+
+The conversion control (`rtl/conversion_control.sv`) runs on CLK. CMP and FORCE pass through two-flop synchronisers, and BL and SLOPE are sampled so that a change of either restarts the settle. Its states are listed below.
+
+| State | Outputs | Next |
+|---|---|---|
+| SETTLE | peak hold tracking, ramp stopped, BUSY | after SETTLE_CYCLES, to SEARCH |
+| SEARCH | ramp reset for at least 16 cycles until CMP is high, then released and counted until CMP falls, N_SEARCH times | spread within SPREAD counts and no time-out: PARK, else SEARCH again |
+| PARK | ramp reset for exactly 16 cycles, then run for N_T half cycles, whatever CMP does | IDLE |
+| IDLE | ramp parked at the threshold, BUSY low unless FORCE is pending | trim change: SETTLE; FORCE: WAIT; refresh due: SEARCH; CMP high: WAIT |
+| WAIT | PEAK (hold, holder frozen), VALID low | after WAIT_CYCLES, to RESET |
+| RESET | ramp reset | at least 16 cycles and CMP high: RUN; time-out: LATCH with CODE = 0 |
+| RUN | ramp runs, counter counts | CMP seen low, or code 255: LATCH |
+| LATCH | CODE loaded, VALID high | SETTLE after a trim change, else PARK |
+
+N_T is the average search count in half cycles, rounded, plus OFFSET. An odd N_T ends the park on the falling clock edge. The code is the number of cycles from the ramp's release to the synchronised fall of CMP, less the two cycles of the synchroniser, and a real conversion never gives 0. FORCE is latched in every state, clears VALID at once and is served only from IDLE.
+
+The parameters are set as below in the product and in the transistor benches, whose operating point starts with the baseline holder settled and whose transients have no device noise.
+
+| Parameter | Product | Transistor benches |
+|---|---|---|
+| WAIT_CYCLES | 290 | 290 |
+| N_SEARCH | 16 | 2 |
+| SETTLE_CYCLES | 25000 (0.5 ms) | 0 |
+| REFRESH_CYCLES | 50000 (1 ms) | 2000 (40 us) |
+| SPREAD, OFFSET | 8, 0 | 8, 0 |
+
+## 4 Trim
+
+BL moves the baseline holder's target by half a code a step, and SLOPE sets the ramp current to 1 + (SLOPE - 7.5) x 1.2% of nominal. The pedestal is found with forced conversions by a binary search of BL, in which a code of 0 counts as below target, and SLOPE is chosen from 1 fC and 5 fC injections so that (C5 - C1)/4 is closest to 36. Every step waits for VALID with a time-out and one retry. The procedure on the real-number model is not built yet.
+
+## 5 Results
+
+RESULTS_TABLE
+
+## 6 Verification
+
+CI runs `.ci/run`, which installs what it needs and calls the test command below. It builds the leaf netlists with xschem, the control in Icarus and Verilator and as sg13g2_stdcell cells with Yosys, and then runs sign-off on each configuration in `signoff/`.
 
     make test
 
-The project needs `signoff`, its sign-off command. Only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is still an open item.
+The project needs `signoff`, its sign-off command, on the PATH. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item of `signoff/pending`, which `make test` prints after the run.
+
+The benches are plain ngspice decks in `bench/`, except the power bench, which is a command bench (`scripts/power.sh`). Charge is always a 30 ns current pulse from the detector model at IN (10 pF, leakage with its shot noise in the noise bench), so it is exact at every corner. The whole-channel benches run the control RTL in d_cosim (Icarus) with its outputs driving kit buffers on VDDD and the level shifters at transistor level.
+
+CPU_TABLE
+
+## 7 Files
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf schematics (csa, gm_resistor, shaper, baseline_dac, peak_hold, ramp, comparator, bias, level_up) |
+| spice/ | hand-written levels above the leaves: front_end, channel_core and the channel macro |
+| rtl/ | conversion control, its synthesis script and the Verilator run |
+| bench/ | ngspice benches and the control's bench settings |
+| scripts/ | power bench, the gate netlist to SPICE writer and the loop opener |
+| signoff/ | locked limits, configuration and open items |
+| doc/ | design notes and the review table |
