@@ -10,6 +10,7 @@ synthesised control at transistor level, waiting and counting
 vddd   vddd  0 {vddd}
 vclk   clk_s 0 pulse(0 {vddd} 5n 100p 100p 9.9n 20n)
 rclk   clk_s clk 50
+cclk   clk   0   20f
 xbclk  clk_b clk vddd 0 sg13g2_buf_1
 vrst   rst_s 0 pwl(0 0 20n 0 21n {vddd})
 rrst   rst_s rst_n 1k

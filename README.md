@@ -63,7 +63,23 @@ BL moves the baseline holder's target by half a code a step, and SLOPE sets the 
 
 ## 5 Results
 
-RESULTS_TABLE
+The table below gives the main figures of the schematic (no layout is extracted yet) at the typical corner, tt_3v3_27c, from `signoff sim` runs of each bench on 2026-12-22. The channel figures were taken with OFFSET = 0, before it was set to 3.
+
+| Figure | Value | Bench | Limit |
+|---|---|---|---|
+| Code of a 6 fC event, 0 and 100 pA | 231, 232 | channel | 194 to 254 |
+| Hit to valid code, 6 fC | 11.03 us | channel | 12 us at ss |
+| Forced conversion (untrimmed pedestal) | 32 codes | channel | 8 ± 3 after trim |
+| Idle threshold | 2.79 codes | channel | 0.08 fC must not fire, 0.15 fC must |
+| ENC, 10 pF, 100 pA, .noise estimate | 1063 e rms | noise | 250 e rms |
+| Held-peak INL, 0.25 to 6 fC | 1.38% | linearity | 1% |
+| Peak time, 0.25 to 6 fC | 1.06 to 1.30 us | linearity | |
+| CSA loop phase margin | 84.1 deg | loop_csa | 60 deg |
+| Shaper loops, least phase margin | 87.8 deg | loop_shaper | 45 deg |
+| Peak hold loop phase margin | 55.0 deg | loop_hold | 45 deg |
+| VRST buffer phase margin | 65.3 deg | loop_ramp | 45 deg |
+
+The ENC and the INL miss their limits, and the forced conversion reads high, for the causes given in `doc/design_notes.rst`.
 
 ## 6 Verification
 
@@ -75,7 +91,14 @@ The project needs `signoff`, its sign-off command, on the PATH. Only a last line
 
 The benches are plain ngspice decks in `bench/`, except the power bench, which is a command bench (`scripts/power.sh`). Charge is always a 30 ns current pulse from the detector model at IN (10 pF, leakage with its shot noise in the noise bench), so it is exact at every corner. The whole-channel benches run the control RTL in d_cosim (Icarus) with its outputs driving kit buffers on VDDD and the level shifters at transistor level.
 
-CPU_TABLE
+The table below gives the CPU time of one run of each long bench on one core of this machine, from the same runs.
+
+| Bench | Simulated | CPU |
+|---|---|---|
+| channel, whole channel with d_cosim | 23.5 us | 15.5 min |
+| power, control at transistor level alone | 200 ns | 8.6 min |
+| linearity | 66 us of the chain | 37 s |
+| noise | .noise and 7 us | 10 s |
 
 ## 7 Files
 
