@@ -228,10 +228,13 @@ module conversion_control #(
                     if (trim_changed) begin
                         start_settle();
                     end else if (force_pending) begin
+                        // a code latched since FORCE was raised is withdrawn,
+                        // so VALID rises once more for the forced code
                         force_pending <= 1'b0;
                         state         <= WAIT;
                         timer         <= '0;
                         peak          <= 1'b1;
+                        valid         <= 1'b0;
                     end else if (refresh_timer >= 17'(REFRESH_CYCLES)) begin
                         start_search();
                     end else if (cmp_s && timer >= 16'(ARM_CYCLES)) begin
