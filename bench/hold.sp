@@ -1,6 +1,6 @@
-peak_hold offset, droop and recovery
+peak_hold offset, hold step, droop and recovery
 * ============================================================================
-* hold.sp : track offset, peak capture, droop and return to baseline
+* hold.sp : track offset, hold step, capture, droop and recovery
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -36,8 +36,11 @@ vin    src    0      pwl(0 0.7  5u 0.7  5.5u 1.2  7.5u 1.2  7.6u 1.65  9u 1.65  
 + 17.1000u 0.70020  17.2000u 0.70017  17.3000u 0.70014  17.4000u 0.70012  17.5000u 0.70010  
 + 17.6000u 0.70009  17.7000u 0.70007  17.8000u 0.70006  17.9000u 0.70005  18.0000u 0.70004    30u 0.7)
 rin    src    in     1k
-vpeak  peak   0      pwl(0 0  10.107u 0  10.109u {vdd}  30u {vdd}  30.002u 0)
-vpeakb peakb  0      pwl(0 {vdd}  10.107u {vdd}  10.109u 0  30u 0  30.002u {vdd})
+* A forced hold on the flat baseline from 1.0 us to 2.2 us gives the step of out when hold is asserted.
+vpeak  peak   0      pwl(0 0  1.0u 0  1.002u {vdd}  2.2u {vdd}  2.202u 0
++ 10.107u 0  10.109u {vdd}  30u {vdd}  30.002u 0)
+vpeakb peakb  0      pwl(0 {vdd}  1.0u {vdd}  1.002u 0  2.2u 0  2.202u {vdd}
++ 10.107u {vdd}  10.109u 0  30u 0  30.002u {vdd})
 
 * ----------------------------------------------------------------------------
 * device and comparator load
@@ -53,6 +56,8 @@ xcmp   out ramp cmp vdda vddd 0 ib_c comparator
 * ----------------------------------------------------------------------------
 .control
 run
+meas tran pre    find v(out) at=0.99u
+meas tran post   find v(out) at=2.0u
 meas tran base   find v(out) at=4.9u
 meas tran mid    find v(out) at=7.4u
 meas tran mid_in find v(in)  at=7.4u
@@ -73,6 +78,7 @@ meas tran back when v(out)=$&limit cross=last
 let settle_us     = (back - 30u)*1e6
 let undershoot_mv = (base - floor)*1000
 let idd_ua        = -iavg*1e6
+let hold_step_mv  = abs(post - pre)*1000
 echo "offset_base_mv = $&offset_base_mv"
 echo "offset_mid_mv = $&offset_mid_mv"
 echo "offset_top_mv = $&offset_top_mv"
@@ -82,5 +88,6 @@ echo "droop_mv_per_us = $&droop_mv_per_us"
 echo "settle_us = $&settle_us"
 echo "undershoot_mv = $&undershoot_mv"
 echo "idd_ua = $&idd_ua"
+echo "hold_step_mv = $&hold_step_mv"
 .endc
 .end

@@ -82,13 +82,44 @@ Upward droop in hold
    at 27 C. A 0.5 uA bleed onto the mirror diode keeps the output device
    off, and the droop is now 0.0026 mV/us at ff_3v6_70c.
 
-Jump when hold is asserted (open)
+Jump when hold is asserted
    With a flat input at 0.70 V, asserting PEAK raised the held value by
-   47 mV at tt. In track mode the one-sided device sources the 8 uA of the
-   track sink, and when hold removes the sink that current keeps charging
-   Ch until the loop reacts. A forced conversion read 31 codes instead of
+   47 mV at tt. In track mode the one-sided device sourced the 8 uA of the
+   track sink, and when hold removed the sink that current kept charging
+   Ch until the loop reacted. A forced conversion read 32 codes instead of
    about 10, and 0.25 fC was held at the jump level (linearity bench, tt,
-   1.38% INL).
+   1.38% INL). The sink now fades out over about 0.4 us from a 300 fF gate
+   capacitor, and a replica of one sink finger takes back a bleed at the
+   mirror gate, so the one-sided device follows the sink down without the
+   loop moving. The step is 0.39 to 0.53 mV over the three corners (hold
+   bench).
+
+Sink fade alone left 2.4 mV at ff
+   Without the replica the mirror only turned off once the gain stage's
+   drive had fallen to the bleed, and that drive change, divided by the
+   first stage's gain, stayed on Ch.
+
+Bleed switched at the mirror gate
+   A bleed switched on by peakb put -100 mV and +130 mV transients on the
+   output from the charge of the switched node. The bleed and replica now
+   run in track too, with no switch at the mirror gate.
+
+Replica ratio off
+   A 0.4 um replica of one 1.6 um sink finger carried 1/2.4 to 1/3.6 of the
+   sink instead of 1/4, from its narrow width and a drain near 3 V. The
+   sink is now built of 0.4 um fingers and the replica is cascoded, which
+   gives 1/3.9.
+
+Bleeds in triode near VDDA
+   Bleeds from the strong-inversion bias went into triode near VDDA and the
+   mirror turned off too slowly, leaving 1.4 mV at ff. The bleeds and the
+   tail now come from a weak-inversion bias at 0.44 uA.
+
+Capture error after the fix
+   Removing the hold-entry offset first made the capture error worse, -7.4
+   to -8.6 mV at 0.8 V, because the old offset had hidden the coupling of
+   the falling tail onto Ch. The input pair's bodies moved from the tail to
+   VDDA, and the error is -1.5 to -2.6 mV.
 
 Comparator
 ----------

@@ -17,36 +17,40 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {bias diode, 10 uA} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=pbias}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-T {2.5 uA to the PMOS diode} 160 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M3 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.5 uA to the PMOS diode} 160 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l9 lab=pbias}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=vdda}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdda}
-T {PMOS bias diode} 360 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS bias diode in weak inversion} 360 50 0 0 0.15 0.15 {}
+T {PMOS sources in weak inversion stay saturated
+close to VDDA, so the bleeds can lift the mirror
+gate far enough to cut the output device off.} 360 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M4 l=2u w=28u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=pbias}
 C {lab_pin.sym} 620 -30 0 0 {name=l15 lab=vdda}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdda}
-T {tail 5 uA} 560 50 0 0 0.15 0.15 {}
+T {tail 6 uA} 560 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M5 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l17 lab=nodea}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=in}
 C {lab_pin.sym} 820 -30 0 0 {name=l19 lab=tail}
-C {lab_pin.sym} 820 0 0 0 {name=l20 lab=tail}
+C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vdda}
 T {PMOS pair: input down to 0.55 V} 760 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=M6 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l21 lab=drive}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=out}
 C {lab_pin.sym} 1020 -30 0 0 {name=l23 lab=tail}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=tail}
-T {body on tail for headroom} 960 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vdda}
+T {Bodies on VDDA, so the tail swing after a
+peak does not couple through the gate onto Ch.} 960 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=nodea}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=nodea}
@@ -71,7 +75,7 @@ C {lab_pin.sym} 180 300 0 0 {name=l38 lab=mirror}
 C {lab_pin.sym} 220 270 0 0 {name=l39 lab=vdda}
 C {lab_pin.sym} 220 300 0 0 {name=l40 lab=vdda}
 T {one-sided mirror} 160 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=M15 l=4u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=M15 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 330 0 0 {name=l41 lab=mirror}
 C {lab_pin.sym} 380 300 0 0 {name=l42 lab=pbias}
 C {lab_pin.sym} 420 270 0 0 {name=l43 lab=vdda}
@@ -83,12 +87,12 @@ C {lab_pin.sym} 580 300 0 0 {name=l46 lab=mirror}
 C {lab_pin.sym} 620 270 0 0 {name=l47 lab=vdda}
 C {lab_pin.sym} 620 300 0 0 {name=l48 lab=vdda}
 T {x4 output device onto Ch} 560 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M12 l=2u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M12 l=2.4u w=1.6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l49 lab=out}
 C {lab_pin.sym} 780 300 0 0 {name=l50 lab=sink}
 C {lab_pin.sym} 820 330 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 820 300 0 0 {name=l52 lab=vss}
-T {8 uA sink, track only} 760 350 0 0 0.15 0.15 {}
+T {8 uA sink, track only, 0.4 um fingers} 760 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=M13 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l53 lab=ibias}
 C {lab_pin.sym} 980 300 0 0 {name=l54 lab=peakb}
@@ -98,7 +102,7 @@ T {sink gate on in track} 960 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=M14 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l57 lab=sink}
 C {lab_pin.sym} 1180 300 0 0 {name=l58 lab=peak}
-C {lab_pin.sym} 1220 330 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 1220 330 0 0 {name=l59 lab=dis}
 C {lab_pin.sym} 1220 300 0 0 {name=l60 lab=vss}
 T {sink off in hold} 1160 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1400 300 0 0 {name=R1 w=0.5e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -117,6 +121,40 @@ C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C3 model=cparasitic C=5f spicepref
 C {lab_pin.sym} 400 570 0 0 {name=l67 lab=out}
 C {lab_pin.sym} 400 630 0 0 {name=l68 lab=vss}
 T {wire to the comparator} 360 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=M16 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 0 {name=l69 lab=dis}
+C {lab_pin.sym} 580 600 0 0 {name=l70 lab=ibias}
+C {lab_pin.sym} 620 630 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 620 600 0 0 {name=l72 lab=vss}
+T {0.5 uA: sink fades out over 0.4 us} 560 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=C4 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 570 0 0 {name=l73 lab=sink}
+C {lab_pin.sym} 800 630 0 0 {name=l74 lab=vss}
+T {300 fF on the sink gate} 760 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 600 0 0 {name=M17 l=2u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 0 {name=l75 lab=vdda}
+C {lab_pin.sym} 980 600 0 0 {name=l76 lab=pbias}
+C {lab_pin.sym} 1020 630 0 0 {name=l77 lab=mirror}
+C {lab_pin.sym} 1020 600 0 0 {name=l78 lab=vdda}
+T {1.8 uA bleed, equal to the replica} 960 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M19 l=2.7u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l83 lab=repd}
+C {lab_pin.sym} 1180 600 0 0 {name=l84 lab=sink}
+C {lab_pin.sym} 1220 630 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 1220 600 0 0 {name=l86 lab=vss}
+T {sink finger replica, 10% long} 1160 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 600 0 0 {name=M21 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 0 {name=l91 lab=mirror}
+C {lab_pin.sym} 1380 600 0 0 {name=l92 lab=tail}
+C {lab_pin.sym} 1420 630 0 0 {name=l93 lab=repd}
+C {lab_pin.sym} 1420 600 0 0 {name=l94 lab=vss}
+T {cascode: replica drain near out} 1360 650 0 0 0.15 0.15 {}
+T {Hold does not switch the sink off at once. Its gate is
+discharged slowly, and the replica hands the bleed to the
+mirror as the sink fades, so the output device follows the
+sink down without the loop moving and no charge is left on
+Ch. The replica is 10% weak so that the output device ends
+below the sink, an error that the loop can still correct.} 1000 720 0 0 0.15 0.15 {}
 T {============================================================
 peak_hold.sch : track and one-sided peak hold
 ============================================================} 0 -560 0 0 0.3 0.3 {}
