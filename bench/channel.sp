@@ -28,8 +28,8 @@ iishape vdda ishape 10u
 * every corner.
 cdet   in    vss 10p
 ileak  vss   in  {ileak}
-ihit   vss   in  pwl(0 0 {tevent} 0 {tevent+2n} {qevent/(tcollect-2n)}
-+                     {tevent+tcollect} {qevent/(tcollect-2n)} {tevent+tcollect+2n} 0)
+ihit   vss   in  pwl(0 0 {tevent} 0 {tevent+2n} {qevent/tcollect}
++                     {tevent+tcollect} {qevent/tcollect} {tevent+tcollect+2n} 0)
 vinj   inj   vss 0
 
 * ----------------------------------------------------------------------------

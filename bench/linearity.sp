@@ -22,15 +22,15 @@ iramp   vdda  ib_ramp 10u
 * ----------------------------------------------------------------------------
 * detector and charges at 2, 16, 30, 44 and 58 us
 * ----------------------------------------------------------------------------
-* 0.25, 1.5, 3, 4.5 and 6 fC, each as a 30 ns trapezoid (28 ns flat, 2 ns edges)
+* 0.25, 1.5, 3, 4.5 and 6 fC, each as a 30 ns trapezoid (28 ns flat and 2 ns edges, Q/30 ns high)
 cdet    in    vss 10p
 ileak   vss   in  {ileak}
 ihit    vss   in  pwl(0 0
-+  2u 0   2.002u 8.929n   2.03u 8.929n   2.032u 0
-+ 16u 0  16.002u 53.57n  16.03u 53.57n  16.032u 0
-+ 30u 0  30.002u 107.1n  30.03u 107.1n  30.032u 0
-+ 44u 0  44.002u 160.7n  44.03u 160.7n  44.032u 0
-+ 58u 0  58.002u 214.3n  58.03u 214.3n  58.032u 0)
++  2u 0   2.002u 8.333n   2.03u 8.333n   2.032u 0
++ 16u 0  16.002u 50n  16.03u 50n  16.032u 0
++ 30u 0  30.002u 100n  30.03u 100n  30.032u 0
++ 44u 0  44.002u 150n  44.03u 150n  44.032u 0
++ 58u 0  58.002u 200n  58.03u 200n  58.032u 0)
 vinj    inj   vss 0
 
 * ----------------------------------------------------------------------------

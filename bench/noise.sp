@@ -31,8 +31,8 @@ cdet    in    vss 10p
 ileak   vss   in  {ileak}
 rshot   in    nshot {2*1.380649e-23*300.15/(1.602177e-19*max(ileak,1e-16))} temp=27
 cshot   nshot vss 10n
-ihit    vss   in  dc 0 ac 1 pwl(0 0 {tevent} 0 {tevent+2n} {qsmall/28n}
-+                                {tevent+30n} {qsmall/28n} {tevent+32n} 0)
+ihit    vss   in  dc 0 ac 1 pwl(0 0 {tevent} 0 {tevent+2n} {qsmall/30n}
++                                {tevent+30n} {qsmall/30n} {tevent+32n} 0)
 vinj    inj   vss 0
 
 * ----------------------------------------------------------------------------

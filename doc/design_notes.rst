@@ -165,6 +165,16 @@ Ramp slope mismatch
    Bias copies from 128 um2 PMOS gave 1.8% sigma of slope. They are 512 um2
    in the bias cell.
 
+Benches
+-------
+
+Charge 7% high
+   The detector current was Q/28 ns on a trapezoid of 28 ns flat with two
+   2 ns edges, whose area is Q x 30/28. The channel, noise and linearity
+   benches injected 7% too much charge, which read the gain high and the
+   ENC low. The height is now Q/30 ns. The first channel figures in the
+   README (code 231 and 232 for 6 fC at tt) were taken before this fix.
+
 Channel
 -------
 
