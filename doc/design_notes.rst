@@ -19,19 +19,29 @@ Extra feedback capacitance
    The well of the feedback MOS sat on the input and added about 5 fF to
    Cf. The well was moved to the output side.
 
-Noise of the folding current sink (open)
+Noise of the bias lines (open)
    The noise bench gave an ENC of 1063 e at tt, four times the limit. The
-   CSA output noise is about 4.7 uV/rtHz at 100 kHz, which is 13 nV/rtHz
-   at the input instead of about 1 nV/rtHz for the input device. The
-   folding sink mirrors the 10 uA reference 57 times from an undegenerated
-   diode, so the diode's channel noise reaches the folding node 57 times
-   larger, several times the input device's own noise. The sink needs
-   source degeneration and a filtered gate, and the reference branch the
-   same ratio of degeneration.
+   CSA output noise was about 4.7 uV/rtHz at 100 kHz, 13 nV/rtHz at the
+   input instead of about 1 nV/rtHz for the input device. The folding sink
+   mirrors the 10 uA reference 46 to 57 times from an undegenerated diode,
+   so the diode's channel noise reaches the folding node that much larger.
+   With ideal 1 uF capacitors on the CSA's bias lines in a trial run the
+   ENC fell from 1100 e to 299 e at tt, while the same on the shaper's
+   bias lines changed nothing. The CSA's bias lines need filtering and the
+   folding sink degeneration.
 
-Pole-zero copies and loop gain (open)
-   The 16 copies of the feedback MOS in the pole-zero network load the CSA
-   output, so A0 times beta is 67.9 at ff_3v6_70c against 100 needed.
+Pole-zero copies and loop gain
+   The 16 copies of the feedback MOS in the pole-zero network loaded the
+   CSA output, so A0 times beta was 67.9 at ff_3v6_70c against 100 needed.
+   Eight copies with Cpz = 8 Cf, and a CR transconductor mirror of 1/200
+   instead of 1/100 to keep the CR time constant, give 111 at ff.
+
+Input level against the pole-zero stage
+   After the CSA was resized to 410 uA its input sat 19 mV above the first
+   shaper stage's virtual ground, so the copies' gate drive no longer
+   matched the feedback MOS. The gain fell to 88.8 mV/fC and the shaper INL
+   rose to 4.3%. Widening the stage's input PMOS to 43 um brings the two
+   within 0.2 mV.
 
 Shaper
 ------
@@ -50,6 +60,19 @@ Large peaks wrong by a quarter
    The 6 fC peak was first 31% high and then 24% low while the range and
    current of the CR transconductor were adjusted. The slewing CR pushes
    large peaks up and the slewing low-pass pulls them down.
+
+Linearity over corners (open)
+   First attempt: the CR and low-pass ranges were balanced at tt, giving a
+   shaper INL of 0.84% at tt but 1.51% at ss and 1.16% at ff. Second
+   attempt: eight pole-zero copies, a 1/200 CR mirror and a wider low-pass
+   range gave 0.91%, 1.30% and 1.61%, and 0.95%, 1.40% and 1.28% for the
+   held peak (linearity bench). Probes at tt showed three separate errors
+   at 6 fC: +1.6% at the first stage, +2.7% in the output stage and -5% in
+   the CR and low-pass, with a minimum near 4.5 fC. The low-pass starts to
+   slew at its linear range, and the same range sets its large-signal
+   gain, so one transconductor cannot set the two apart. The CR and
+   low-pass ranges mix rppd and thermal-voltage terms in different shares,
+   so their balance moves with temperature and resistor corner.
 
 Output stage gain
    Body effect in an NMOS output pair gave a gain of 3 instead of 4.6 and a

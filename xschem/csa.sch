@@ -16,24 +16,24 @@ C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=ibias}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=fb}
 T {input device and folding} 0 -510 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=0.45u w=3000u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=0.45u w=3600u ng=72 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 0 {name=l1 lab=p1}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -430 0 0 {name=l3 lab=vdda}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vdda}
-T {1350 um2, 480 uA, gm 8.3 mS} -40 -350 0 0 0 0.2 0.2 {}
+T {1620 um2, 410 uA, wide for weak inversion} -40 -350 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -400 0 0 {name=MC l=0.45u w=400u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -370 0 0 {name=l5 lab=f}
 C {lab_pin.sym} 240 -400 0 0 {name=l6 lab=vcp1}
 C {lab_pin.sym} 280 -430 0 0 {name=l7 lab=p1}
 C {lab_pin.sym} 280 -400 0 0 {name=l8 lab=vdda}
 T {cascode lifts the folding node impedance} 220 -350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 -400 0 0 {name=MN1 l=1u w=570u ng=57 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -400 0 0 {name=MN1 l=1u w=460u ng=46 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -430 0 0 {name=l9 lab=f2}
 C {lab_pin.sym} 500 -400 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 540 -370 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 540 -400 0 0 {name=l12 lab=vss}
-T {570 uA sink, 57x the bias diode} 480 -350 0 0 0 0.2 0.2 {}
+T {460 uA sink, 46x the bias diode} 480 -350 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 -400 0 0 {name=MN1B l=0.5u w=500u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -430 0 0 {name=l13 lab=f}
 C {lab_pin.sym} 760 -400 0 0 {name=l14 lab=vcn1}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 1280 -400 0 0 {name=l22 lab=vcp}
 C {lab_pin.sym} 1320 -430 0 0 {name=l23 lab=pc}
 C {lab_pin.sym} 1320 -400 0 0 {name=l24 lab=vdda}
 T {load cascode, low Vdsat for headroom} 1260 -350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -400 0 0 {name=MP3 l=2u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -400 0 0 {name=MP3 l=2u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -370 0 0 {name=l25 lab=pc}
 C {lab_pin.sym} 1540 -400 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 1580 -430 0 0 {name=l27 lab=vdda}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 540 -110 0 0 {name=l37 lab=vbp}
 C {lab_pin.sym} 500 -140 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 540 -170 0 0 {name=l39 lab=vdda}
 C {lab_pin.sym} 540 -140 0 0 {name=l40 lab=vdda}
-T {load diode, 1:5 to the load} 480 -90 0 0 0 0.2 0.2 {}
+T {load diode, 1:3 to the load} 480 -90 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 -140 0 0 {name=MPC l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -110 0 0 {name=l41 lab=vcn}
 C {lab_pin.sym} 760 -140 0 0 {name=l42 lab=vbp}

@@ -26,10 +26,10 @@ C {lab_pin.sym} 240 -400 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 280 -370 0 0 {name=l7 lab=s2}
 C {lab_pin.sym} 280 -400 0 0 {name=l8 lab=vss}
 T {matched to M1} 220 -350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 -400 0 0 {name=RS w=0.5e-6 l=37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -400 0 0 {name=RS w=0.5e-6 l=51.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -430 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 520 -370 0 0 {name=l10 lab=s2}
-T {20k sets R_eff with 1/gm} 480 -350 0 0 0 0.2 0.2 {}
+T {28k sets R_eff with 1/gm} 480 -350 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 -400 0 0 {name=T1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -430 0 0 {name=l11 lab=s1}
 C {lab_pin.sym} 760 -400 0 0 {name=l12 lab=vbn}

@@ -86,10 +86,10 @@ C {lab_pin.sym} 800 -110 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 800 -140 0 0 {name=l44 lab=vss}
 T {lower diode} 740 -90 0 0 0 0.2 0.2 {}
 T {pole-zero network} 0 10 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=CPZ model=cap_cmim w=23.1u l=23.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=CPZ model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 90 0 0 {name=l45 lab=in}
 C {lab_pin.sym} 0 150 0 0 {name=l46 lab=x}
-T {800 fF, 16 Cf} -40 170 0 0 0 0.2 0.2 {}
+T {400 fF, 8 Cf} -40 170 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 120 0 0 {name=PZ1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 150 0 0 {name=l47 lab=in}
 C {lab_pin.sym} 240 120 0 0 {name=l48 lab=vgf}
@@ -138,56 +138,8 @@ C {lab_pin.sym} 240 380 0 0 {name=l76 lab=vgf}
 C {lab_pin.sym} 280 350 0 0 {name=l77 lab=x}
 C {lab_pin.sym} 280 380 0 0 {name=l78 lab=in}
 T {copy of the feedback MOS} 220 430 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 380 0 0 {name=PZ9 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 410 0 0 {name=l79 lab=in}
-C {lab_pin.sym} 500 380 0 0 {name=l80 lab=vgf}
-C {lab_pin.sym} 540 350 0 0 {name=l81 lab=x}
-C {lab_pin.sym} 540 380 0 0 {name=l82 lab=in}
-T {copy of the feedback MOS} 480 430 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 380 0 0 {name=PZ10 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 410 0 0 {name=l83 lab=in}
-C {lab_pin.sym} 760 380 0 0 {name=l84 lab=vgf}
-C {lab_pin.sym} 800 350 0 0 {name=l85 lab=x}
-C {lab_pin.sym} 800 380 0 0 {name=l86 lab=in}
-T {copy of the feedback MOS} 740 430 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 380 0 0 {name=PZ11 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 410 0 0 {name=l87 lab=in}
-C {lab_pin.sym} 1020 380 0 0 {name=l88 lab=vgf}
-C {lab_pin.sym} 1060 350 0 0 {name=l89 lab=x}
-C {lab_pin.sym} 1060 380 0 0 {name=l90 lab=in}
-T {copy of the feedback MOS} 1000 430 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 380 0 0 {name=PZ12 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 410 0 0 {name=l91 lab=in}
-C {lab_pin.sym} 1280 380 0 0 {name=l92 lab=vgf}
-C {lab_pin.sym} 1320 350 0 0 {name=l93 lab=x}
-C {lab_pin.sym} 1320 380 0 0 {name=l94 lab=in}
-T {copy of the feedback MOS} 1260 430 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 380 0 0 {name=PZ13 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 410 0 0 {name=l95 lab=in}
-C {lab_pin.sym} 1540 380 0 0 {name=l96 lab=vgf}
-C {lab_pin.sym} 1580 350 0 0 {name=l97 lab=x}
-C {lab_pin.sym} 1580 380 0 0 {name=l98 lab=in}
-T {copy of the feedback MOS} 1520 430 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=PZ14 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 0 {name=l99 lab=in}
-C {lab_pin.sym} -20 640 0 0 {name=l100 lab=vgf}
-C {lab_pin.sym} 20 610 0 0 {name=l101 lab=x}
-C {lab_pin.sym} 20 640 0 0 {name=l102 lab=in}
-T {copy of the feedback MOS} -40 690 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 640 0 0 {name=PZ15 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 670 0 0 {name=l103 lab=in}
-C {lab_pin.sym} 240 640 0 0 {name=l104 lab=vgf}
-C {lab_pin.sym} 280 610 0 0 {name=l105 lab=x}
-C {lab_pin.sym} 280 640 0 0 {name=l106 lab=in}
-T {copy of the feedback MOS} 220 690 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 640 0 0 {name=PZ16 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 670 0 0 {name=l107 lab=in}
-C {lab_pin.sym} 500 640 0 0 {name=l108 lab=vgf}
-C {lab_pin.sym} 540 610 0 0 {name=l109 lab=x}
-C {lab_pin.sym} 540 640 0 0 {name=l110 lab=in}
-T {copy of the feedback MOS} 480 690 0 0 0 0.2 0.2 {}
 T {stage 1, charge amplifier} 0 790 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=S1 l=0.5u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=S1 l=0.5u w=43u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l111 lab=a1}
 C {lab_pin.sym} -20 900 0 0 {name=l112 lab=x}
 C {lab_pin.sym} 20 870 0 0 {name=l113 lab=vdda}
@@ -211,16 +163,16 @@ C {lab_pin.sym} 760 900 0 0 {name=l124 lab=ibias}
 C {lab_pin.sym} 800 930 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 800 900 0 0 {name=l126 lab=vss}
 T {4 uA} 740 950 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 900 0 0 {name=C1 model=cap_cmim w=10.3u l=10.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 900 0 0 {name=C1 model=cap_cmim w=7.19u l=7.19u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 870 0 0 {name=l127 lab=v1}
 C {lab_pin.sym} 1040 930 0 0 {name=l128 lab=x}
-T {160 fF, gain Cpz/C1 = 5} 1000 950 0 0 0 0.2 0.2 {}
+T {80 fF, gain Cpz/C1 = 5} 1000 950 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 900 0 0 {name=CP1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1300 870 0 0 {name=l129 lab=x}
 C {lab_pin.sym} 1300 930 0 0 {name=l130 lab=vss}
 T {summing node wiring} 1260 950 0 0 0 0.2 0.2 {}
 T {CR resistor, a transconductor with a wider linear range} 0 1050 0 0 0 0.3 0.3 {}
-T {Its wider range lets the CR node slew less than the low-pass, which keeps large peaks from expanding.} 0 1050 0 0 0 0.3 0.3 {}
+T {Its wider range lets the CR node slew less than the low-pass, which keeps large peaks from expanding.} 0 1090 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1160 0 0 {name=RM1 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l131 lab=rd1}
 C {lab_pin.sym} -20 1160 0 0 {name=l132 lab=v1}
@@ -233,10 +185,10 @@ C {lab_pin.sym} 240 1160 0 0 {name=l136 lab=vr1}
 C {lab_pin.sym} 280 1190 0 0 {name=l137 lab=rs2}
 C {lab_pin.sym} 280 1160 0 0 {name=l138 lab=vss}
 T {matched} 220 1210 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1160 0 0 {name=RRS w=0.5e-6 l=57.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1160 0 0 {name=RRS w=0.5e-6 l=63.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1130 0 0 {name=l139 lab=rs1}
 C {lab_pin.sym} 520 1190 0 0 {name=l140 lab=rs2}
-T {30k, R_eff 3.4M} 480 1210 0 0 0 0.2 0.2 {}
+T {33k, R_eff 4.9M with the 1/200 mirror} 480 1210 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1160 0 0 {name=RT1 l=4u w=3.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1130 0 0 {name=l141 lab=rs1}
 C {lab_pin.sym} 760 1160 0 0 {name=l142 lab=ishape}
@@ -249,30 +201,30 @@ C {lab_pin.sym} 1020 1160 0 0 {name=l146 lab=ishape}
 C {lab_pin.sym} 1060 1190 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 1060 1160 0 0 {name=l148 lab=vss}
 T {4.6 uA tail} 1000 1210 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1160 0 0 {name=RP1 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1160 0 0 {name=RP1 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1190 0 0 {name=l149 lab=rd1}
 C {lab_pin.sym} 1280 1160 0 0 {name=l150 lab=rd1}
 C {lab_pin.sym} 1320 1130 0 0 {name=l151 lab=vdda}
 C {lab_pin.sym} 1320 1160 0 0 {name=l152 lab=vdda}
-T {diode} 1260 1210 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1160 0 0 {name=RP2 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode, twice the low-pass one for 1/200} 1260 1210 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1160 0 0 {name=RP2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1190 0 0 {name=l153 lab=rd2}
 C {lab_pin.sym} 1540 1160 0 0 {name=l154 lab=rd2}
 C {lab_pin.sym} 1580 1130 0 0 {name=l155 lab=vdda}
 C {lab_pin.sym} 1580 1160 0 0 {name=l156 lab=vdda}
-T {diode} 1520 1210 0 0 0 0.2 0.2 {}
+T {diode, twice the low-pass one for 1/200} 1520 1210 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1420 0 0 {name=RO1 l=4u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1450 0 0 {name=l157 lab=x}
 C {lab_pin.sym} -20 1420 0 0 {name=l158 lab=rd1}
 C {lab_pin.sym} 20 1390 0 0 {name=l159 lab=vdda}
 C {lab_pin.sym} 20 1420 0 0 {name=l160 lab=vdda}
-T {1/100 into the summing node} -40 1470 0 0 0 0.2 0.2 {}
+T {1/200 into the summing node} -40 1470 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 1420 0 0 {name=RO2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1450 0 0 {name=l161 lab=rn2}
 C {lab_pin.sym} 240 1420 0 0 {name=l162 lab=rd2}
 C {lab_pin.sym} 280 1390 0 0 {name=l163 lab=vdda}
 C {lab_pin.sym} 280 1420 0 0 {name=l164 lab=vdda}
-T {1/10} 220 1470 0 0 0 0.2 0.2 {}
+T {1/20} 220 1470 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1420 0 0 {name=RN2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1390 0 0 {name=l165 lab=rn2}
 C {lab_pin.sym} 500 1420 0 0 {name=l166 lab=rn2}
@@ -294,10 +246,10 @@ C {lab_pin.sym} -150 1700 0 0 {name=l176 lab=ishape}
 C {lab_pin.sym} 150 1680 0 0 {name=l177 lab=vdda}
 C {lab_pin.sym} 150 1700 0 0 {name=l178 lab=vss}
 T {first pole} -40 1730 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 1680 0 0 {name=CZ model=cap_cmim w=10.6u l=10.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 1680 0 0 {name=CZ model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1650 0 0 {name=l179 lab=z}
 C {lab_pin.sym} 260 1710 0 0 {name=l180 lab=vss}
-T {170 fF, 0.41 us} 220 1730 0 0 0 0.2 0.2 {}
+T {123 fF, 1.0 us peaking with the 28k low-pass} 220 1730 0 0 0 0.2 0.2 {}
 C {xschem/gm_resistor.sym} 520 1680 0 0 {name=xl2}
 C {lab_pin.sym} 370 1660 0 0 {name=l181 lab=z}
 C {lab_pin.sym} 370 1680 0 0 {name=l182 lab=w}
@@ -306,11 +258,11 @@ C {lab_pin.sym} 370 1700 0 0 {name=l184 lab=ishape}
 C {lab_pin.sym} 670 1680 0 0 {name=l185 lab=vdda}
 C {lab_pin.sym} 670 1700 0 0 {name=l186 lab=vss}
 T {second pole} 480 1730 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1680 0 0 {name=CW model=cap_cmim w=10.6u l=10.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 1680 0 0 {name=CW model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1650 0 0 {name=l187 lab=w}
 C {lab_pin.sym} 780 1710 0 0 {name=l188 lab=vss}
-T {170 fF, 0.41 us} 740 1730 0 0 0 0.2 0.2 {}
-T {output stage, gain 4.6} 0 1830 0 0 0 0.3 0.3 {}
+T {123 fF, 1.0 us peaking with the 28k low-pass} 740 1730 0 0 0 0.2 0.2 {}
+T {output stage, gain 4} 0 1830 0 0 0 0.3 0.3 {}
 T {PMOS pair with each well on its source, so the body effect does not bend the top of the range.} 0 1830 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1940 0 0 {name=O1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 0 {name=l189 lab=da}
@@ -324,10 +276,10 @@ C {lab_pin.sym} 240 1940 0 0 {name=l194 lab=vh}
 C {lab_pin.sym} 280 1910 0 0 {name=l195 lab=sb}
 C {lab_pin.sym} 280 1940 0 0 {name=l196 lab=sb}
 T {holder side} 220 1990 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1940 0 0 {name=RO w=0.5e-6 l=55e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 520 1940 0 0 {name=RO w=0.5e-6 l=63.6e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 520 1910 0 0 {name=l197 lab=sa}
 C {lab_pin.sym} 520 1970 0 0 {name=l198 lab=sb}
-T {115k, gain 2 RL over this and 1/gm} 480 1990 0 0 0 0.2 0.2 {}
+T {133k, gain 2 RL over this and 1/gm} 480 1990 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 1940 0 0 {name=O3 l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1970 0 0 {name=l199 lab=sa}
 C {lab_pin.sym} 760 1940 0 0 {name=l200 lab=vbp}
