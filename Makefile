@@ -26,11 +26,15 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
 # loops that close inside a cell, opened for the Tian probe
-OPENED := build/bench/peak_hold_open.spice
+OPENED := build/bench/peak_hold_open.spice build/bench/ramp_open.spice
 
 build/bench/peak_hold_open.spice: build/xschem/peak_hold.spice scripts/open_loop.py
 	@mkdir -p build/bench
 	python3 scripts/open_loop.py $< peak_hold XM6 2 $@
+
+build/bench/ramp_open.spice: build/xschem/ramp.spice scripts/open_loop.py
+	@mkdir -p build/bench
+	python3 scripts/open_loop.py $< ramp XMP5 2 $@
 
 # ----------------------------------------------------------------------------
 # conversion control

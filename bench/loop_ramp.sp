@@ -10,7 +10,10 @@ vdda    vdda   0       {vdd}
 
 * Each case is its own copy, so all share one operating point. An op taken
 * after switching the reset from the control section failed to converge at ss.
-* The ramp is stopped at SLOPE = 8 in every case.
+* The ramp is stopped at SLOPE = 8 in every case. Cases a and b use a copy
+* of the ramp whose buffer feedback gate (XMP5) is on the pin fb, built from
+* the netlist by scripts/open_loop.py, with a Tian probe from vrst to fb.
+.include build/bench/ramp_open.spice
 
 * ----------------------------------------------------------------------------
 * case a: Cr off, test signal at the tap
@@ -22,12 +25,14 @@ xl2a    ibsa ibsa 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl3a    ibha ibha 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl4a    ibka ibka 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl5a    ibda ibda 0 0  sg13_hv_nmos w=8u l=4u ng=2
-vtapa   tapa vrst_tapa dc 0 ac 1
+vtapa   tapa vrst_tapa dc 0
 vrsta   rstina  0 0
 vrstba  rstbina 0 {vdd}
 rrsta   rstina  rsta  1k
 rrstba  rstbina rstba 1k
-xduta   rampa rsta rstba 0 vdda 0 0 0 vdda vrst_tapa vdda 0 ibra  ramp
+xduta   rampa rsta rstba 0 vdda 0 0 0 vdda vrst_tapa vdda 0 ibra fba vrsta ramp_open
+vproba  vrsta fba dc 0 ac 1
+iproba  0 vrsta dc 0 ac 0
 xcmpa   vdda rampa vdda vdda  sg13_hv_pmos w=4u l=1u ng=1
 
 * The parked ramp floats at DC, so it is held near VRST for the op.
@@ -43,12 +48,14 @@ xl2b    ibsb ibsb 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl3b    ibhb ibhb 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl4b    ibkb ibkb 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl5b    ibdb ibdb 0 0  sg13_hv_nmos w=8u l=4u ng=2
-vtapb   tapb vrst_tapb dc 0 ac 1
+vtapb   tapb vrst_tapb dc 0
 vrstb   rstinb  0 {vdd}
 vrstbb  rstbinb 0 0
 rrstb   rstinb  rstb  1k
 rrstbb  rstbinb rstbb 1k
-xdutb   rampb rstb rstbb 0 vdda 0 0 0 vdda vrst_tapb vdda 0 ibrb  ramp
+xdutb   rampb rstb rstbb 0 vdda 0 0 0 vdda vrst_tapb vdda 0 ibrb fbb vrstb ramp_open
+vprobb  vrstb fbb dc 0 ac 1
+iprobb  0 vrstb dc 0 ac 0
 xcmpb   vdda rampb vdda vdda  sg13_hv_pmos w=4u l=1u ng=1
 
 * ----------------------------------------------------------------------------
@@ -78,10 +85,20 @@ iinjc     0 xdutc.vrst dc 0 ac 1
 * tap. A Tian probe on a cut copy of the cell gave more margin at tt (78
 * against 65 deg), so this figure is the conservative one.
 .control
+* Tian probe: voltage injection, then current injection, both cases at once
+ac dec 40 1k 2g
+let vx1a = v(vrsta)
+let ix1a = i(vproba)
+let vx1b = v(vrstb)
+let ix1b = i(vprobb)
+alter vproba ac = 0
+alter iproba ac = 1
+alter vprobb ac = 0
+alter iprobb ac = 1
 ac dec 40 1k 2g
 
 * Cr off
-let t = (v(xduta.vrst) / v(vrst_tapa)) / (1 - v(xduta.vrst) / v(vrst_tapa))
+let t = -1/(1 - 1/(2*(ac1.ix1a*v(vrsta) - ac1.vx1a*i(vproba)) + ac1.vx1a + i(vproba)))
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
 meas ac ugf_off when tmag=1 fall=1
@@ -94,7 +111,7 @@ echo "ugf_off_mhz = $&ugf_off_mhz"
 echo "a0_db = $&a0_db"
 
 * Cr on
-let t = (v(xdutb.vrst) / v(vrst_tapb)) / (1 - v(xdutb.vrst) / v(vrst_tapb))
+let t = -1/(1 - 1/(2*(ac1.ix1b*v(vrstb) - ac1.vx1b*i(vprobb)) + ac1.vx1b + i(vprobb)))
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
 meas ac ugf_on when tmag=1 fall=1

@@ -6,9 +6,10 @@
 
 A loop that closes inside a cell has no node that a bench can break. The
 copy is the cell's own netlist, renamed CELL_open, with terminal TERMINAL
-(counted from 1) of instance DEVICE moved onto an extra last pin, fb, so a
-Tian probe can sit between the original net and fb. It is rebuilt from the
-netlist on every build, so it never goes stale.
+(counted from 1) of instance DEVICE moved onto an extra pin, fb, so a Tian
+probe can sit between the original net and fb. Where that net is not a
+port, it becomes one after fb. The copy is rebuilt from the netlist on
+every build, so it never goes stale.
 
 usage: open_loop.py NETLIST CELL DEVICE TERMINAL OUT
 """
@@ -21,12 +22,13 @@ def main(argv):
     netlist, cell, device, terminal, out = argv[1:]
     terminal = int(terminal)
     lines = open(netlist).read().splitlines()
-    copy, inside, opened = [], False, None
+    copy, inside, opened, ports = [], False, None, None
     for line in lines:
         fields = line.split()
         if fields[:2] == [".subckt", cell]:
             inside = True
-            copy.append(" ".join([".subckt", cell + "_open"] + fields[2:] + ["fb"]))
+            ports = fields[2:]
+            copy.append(None)
             continue
         if not inside:
             continue
@@ -42,6 +44,8 @@ def main(argv):
         raise SystemExit(f"no complete .subckt {cell} in {netlist}")
     if opened is None:
         raise SystemExit(f"no instance {device} in {cell}")
+    extra = ["fb"] if opened in ports else ["fb", opened]
+    copy[0] = " ".join([".subckt", cell + "_open"] + ports + extra)
     header = f"* {cell} opened at terminal {terminal} of {device} (net {opened}), written by scripts/open_loop.py"
     open(out, "w").write("\n".join([header] + copy) + "\n")
 
