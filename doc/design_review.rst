@@ -28,8 +28,8 @@ The table below lists each finding with its failing case.
      - Counter preset cancels the synchroniser, comparator delay budgeted at
        40 ns with under 20 ns of spread, RESET ends only on CMP seen high,
        RUN ends on the first fall.
-     - channel (code_force at every corner); 0.15 fC and 0.08 fC cases
-       under review_tests
+     - channel (code_force at every corner); threshold (rows
+       threshold_quiet and threshold_fires at every corner)
    * - DR-02
      - A ladder threshold scales with rppd while the code scales with
        cap_cmim, so it moved by a factor of 7 over corners.
@@ -94,7 +94,7 @@ The table below lists each finding with its failing case.
      - In d_cosim the control draws nothing from VDDD.
      - serious
      - The power bench adds the synthesised control at transistor level.
-     - power, under power
+     - power bench (row power)
    * - DR-11
      - The HV PMOS input adds about 7.5 pF, so the input node is near
        17.5 pF.
@@ -112,7 +112,7 @@ The table below lists each finding with its failing case.
      - minor
      - Asynchronous assertion, synchronous release, and reset leaves
        through SETTLE.
-     - logic reset test, under review_tests
+     - logic bench reset test (row logic_reset)
    * - DR-14
      - The WAIT count rested on an unmeasured slowest peak.
      - minor
@@ -126,7 +126,8 @@ The table below lists each finding with its failing case.
      - Searches are averaged and a set whose spread exceeds 8 counts, or
        that timed out in RUN, is searched again. After a conversion the
        ramp is parked by count.
-     - channel case with a hit during a search, under review_tests
+     - logic bench with sixteen searches (row logic_bench); the
+       transistor case under review_tests
    * - DR-16
      - One search froze one sample of baseline noise into the threshold, so
        in about 2% of refreshes noise fires every 40 us or so.
@@ -146,21 +147,23 @@ The table below lists each finding with its failing case.
      - serious
      - FORCE is latched in every state and starts a conversion only from
        IDLE.
-     - logic bench and a channel case, under review_tests
+     - logic bench (row logic_bench); the transistor case under
+       review_tests
    * - DR-19
      - At BL = 0 about half of the chips see no CMP rise in RESET, and the
        time-out had no defined result.
      - serious
      - The time-out latches CODE = 0 with VALID. A real code is never 0,
        and a search whose RESET times out counts 0.
-     - logic bench at BL = 0 with a negative offset, under review_tests
+     - logic bench at BL = 0 with the baseline below VRST (row
+       logic_bench)
    * - DR-20
      - PARK waited for CMP, so with the baseline below VRST the channel
        never reached IDLE.
      - serious
      - PARK resets for exactly 16 cycles and runs N_T half cycles whatever
        CMP does.
-     - logic bench, under review_tests
+     - logic bench (row logic_bench)
    * - DR-21
      - The threshold spread (delay, synchroniser, whole-cycle park, drift,
        start and stop delays) was wider than the window between 0.08 and
@@ -168,7 +171,8 @@ The table below lists each finding with its failing case.
      - serious
      - Half-cycle park with a fractional average, OFFSET centring, bounded
        delay spread and drift, measured start and stop delays.
-     - channel (threshold_codes), ramp (start_delay_ns, stop_delay_ns)
+     - channel (threshold_codes), threshold bench, ramp (start_delay_ns,
+       stop_delay_ns)
    * - DR-22
      - Search and a 1 ms refresh made every channel deck open with 10.8 us
        of search, and a two-refresh run 2 ms of transistors.
@@ -181,15 +185,15 @@ The table below lists each finding with its failing case.
      - moderate
      - BUSY is high while FORCE is pending and VALID clears when FORCE is
        latched.
-     - logic bench, under review_tests
+     - logic bench (row logic_bench)
    * - DR-24
      - With a 1 ms holder a 6 fC pulse moved the baseline 1.1 codes for a
        millisecond, and a SLOPE change moved the parked level.
      - moderate
      - The holder is frozen while PEAK is high, and BL or SLOPE changes go
        through SETTLE and a new search.
-     - shaper (baseline_shift_codes); SLOPE change in the logic bench under
-       review_tests
+     - shaper (row shaper_baseline_shift); SLOPE change in the logic
+       bench (row logic_bench)
    * - DR-25
      - The synthesised control at transistor level takes over an hour for a
        20 us window.
@@ -197,7 +201,7 @@ The table below lists each finding with its failing case.
      - The power bench runs the channel with d_cosim and the control alone
        at transistor level for short idle and counting windows, weighted by
        the cycles of the first run.
-     - power, under power
+     - power bench (row power)
    * - DR-26
      - A slew-limited low-pass after a decaying CR compresses large peaks by
        about 18% at full scale.
