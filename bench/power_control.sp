@@ -7,11 +7,14 @@ synthesised control at transistor level, waiting and counting
 * running, as in IDLE) and then counts. Each window is five cycles.
 .include @ROOT@/build/rtl/control_bench_gates.spice
 
+* Energy to a few per cent needs no tighter tolerance, and the run is long.
+.option reltol=1e-3
+
 vddd   vddd  0 {vddd}
 vclk   clk_s 0 pulse(0 {vddd} 5n 100p 100p 9.9n 20n)
 rclk   clk_s clk 50
-cclk   clk   0   20f
-xbclk  clk_b clk vddd 0 sg13g2_buf_1
+cclk   clk   0   200f
+xbclk  clk_b clk vddd 0 sg13g2_buf_8
 vrst   rst_s 0 pwl(0 0 20n 0 21n {vddd})
 rrst   rst_s rst_n 1k
 rcmp   vddd  cmp 1k
