@@ -26,22 +26,22 @@ C {lab_pin.sym} 240 -400 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 280 -370 0 0 {name=l7 lab=s2}
 C {lab_pin.sym} 280 -400 0 0 {name=l8 lab=vss}
 T {matched to M1} 220 -350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 -400 0 0 {name=RS w=0.5e-6 l=51.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -400 0 0 {name=RS w=0.5e-6 l=78.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -430 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 520 -370 0 0 {name=l10 lab=s2}
-T {28k sets R_eff with 1/gm} 480 -350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 -400 0 0 {name=T1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {42k, R_eff with 1/gm, range 0.28 V at this tail} 480 -350 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 -400 0 0 {name=T1 l=4u w=4.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -430 0 0 {name=l11 lab=s1}
 C {lab_pin.sym} 760 -400 0 0 {name=l12 lab=vbn}
 C {lab_pin.sym} 800 -370 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 800 -400 0 0 {name=l14 lab=vss}
-T {2.5 uA from ISHAPE} 740 -350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -400 0 0 {name=T2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5.1 uA from ISHAPE, slews late enough to balance the CR} 740 -350 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -400 0 0 {name=T2 l=4u w=4.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -430 0 0 {name=l15 lab=s2}
 C {lab_pin.sym} 1020 -400 0 0 {name=l16 lab=vbn}
 C {lab_pin.sym} 1060 -370 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 1060 -400 0 0 {name=l18 lab=vss}
-T {2.5 uA from ISHAPE} 1000 -350 0 0 0 0.2 0.2 {}
+T {5.1 uA from ISHAPE} 1000 -350 0 0 0 0.2 0.2 {}
 T {output mirrors, 1/100 overall} 0 -250 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -140 0 0 {name=P1 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 0 {name=l19 lab=d1}

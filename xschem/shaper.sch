@@ -30,7 +30,7 @@ C {lab_pin.sym} 280 -430 0 0 {name=l5 lab=ishape}
 C {lab_pin.sym} 240 -400 0 0 {name=l6 lab=ishape}
 C {lab_pin.sym} 280 -370 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 -400 0 0 {name=l8 lab=vss}
-T {transconductor tails are 1/4 of this} 220 -350 0 0 0 0.2 0.2 {}
+T {tails mirror this by width} 220 -350 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -400 0 0 {name=B1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -430 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 500 -400 0 0 {name=l10 lab=ibias}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 1300 870 0 0 {name=l129 lab=x}
 C {lab_pin.sym} 1300 930 0 0 {name=l130 lab=vss}
 T {summing node wiring} 1260 950 0 0 0 0.2 0.2 {}
 T {CR resistor, a transconductor with a wider linear range} 0 1050 0 0 0 0.3 0.3 {}
-T {Its wider range lets the CR node slew less than the low-pass, which keeps large peaks from expanding.} 0 1090 0 0 0 0.2 0.2 {}
+T {Slewing here stretches v1 and raises large peaks, slewing in the low-pass lowers them. The two ranges are set so that the two errors cancel.} 0 1090 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1160 0 0 {name=RM1 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l131 lab=rd1}
 C {lab_pin.sym} -20 1160 0 0 {name=l132 lab=v1}
@@ -185,22 +185,22 @@ C {lab_pin.sym} 240 1160 0 0 {name=l136 lab=vr1}
 C {lab_pin.sym} 280 1190 0 0 {name=l137 lab=rs2}
 C {lab_pin.sym} 280 1160 0 0 {name=l138 lab=vss}
 T {matched} 220 1210 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1160 0 0 {name=RRS w=0.5e-6 l=63.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1160 0 0 {name=RRS w=0.5e-6 l=74.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1130 0 0 {name=l139 lab=rs1}
 C {lab_pin.sym} 520 1190 0 0 {name=l140 lab=rs2}
-T {33k, R_eff 4.9M with the 1/200 mirror} 480 1210 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 1160 0 0 {name=RT1 l=4u w=3.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {39k, same R_eff as before with the wider tail} 480 1210 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1160 0 0 {name=RT1 l=4u w=6.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1130 0 0 {name=l141 lab=rs1}
 C {lab_pin.sym} 760 1160 0 0 {name=l142 lab=ishape}
 C {lab_pin.sym} 800 1190 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 800 1160 0 0 {name=l144 lab=vss}
-T {4.6 uA tail} 740 1210 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1160 0 0 {name=RT2 l=4u w=3.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {7.6 uA tail, range balanced against the low-pass} 740 1210 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1160 0 0 {name=RT2 l=4u w=6.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1130 0 0 {name=l145 lab=rs2}
 C {lab_pin.sym} 1020 1160 0 0 {name=l146 lab=ishape}
 C {lab_pin.sym} 1060 1190 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 1060 1160 0 0 {name=l148 lab=vss}
-T {4.6 uA tail} 1000 1210 0 0 0 0.2 0.2 {}
+T {7.6 uA tail} 1000 1210 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1160 0 0 {name=RP1 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1190 0 0 {name=l149 lab=rd1}
 C {lab_pin.sym} 1280 1160 0 0 {name=l150 lab=rd1}
@@ -249,7 +249,7 @@ T {first pole} -40 1730 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 1680 0 0 {name=CZ model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1650 0 0 {name=l179 lab=z}
 C {lab_pin.sym} 260 1710 0 0 {name=l180 lab=vss}
-T {123 fF, 1.0 us peaking with the 28k low-pass} 220 1730 0 0 0 0.2 0.2 {}
+T {123 fF, 1.0 us peaking with the low-pass R_eff} 220 1730 0 0 0 0.2 0.2 {}
 C {xschem/gm_resistor.sym} 520 1680 0 0 {name=xl2}
 C {lab_pin.sym} 370 1660 0 0 {name=l181 lab=z}
 C {lab_pin.sym} 370 1680 0 0 {name=l182 lab=w}
@@ -261,7 +261,7 @@ T {second pole} 480 1730 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 1680 0 0 {name=CW model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1650 0 0 {name=l187 lab=w}
 C {lab_pin.sym} 780 1710 0 0 {name=l188 lab=vss}
-T {123 fF, 1.0 us peaking with the 28k low-pass} 740 1730 0 0 0 0.2 0.2 {}
+T {123 fF, 1.0 us peaking with the low-pass R_eff} 740 1730 0 0 0 0.2 0.2 {}
 T {output stage, gain 4} 0 1830 0 0 0 0.3 0.3 {}
 T {PMOS pair with each well on its source, so the body effect does not bend the top of the range.} 0 1830 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1940 0 0 {name=O1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -276,10 +276,10 @@ C {lab_pin.sym} 240 1940 0 0 {name=l194 lab=vh}
 C {lab_pin.sym} 280 1910 0 0 {name=l195 lab=sb}
 C {lab_pin.sym} 280 1940 0 0 {name=l196 lab=sb}
 T {holder side} 220 1990 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1940 0 0 {name=RO w=0.5e-6 l=63.6e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 520 1940 0 0 {name=RO w=0.5e-6 l=73.7e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 520 1910 0 0 {name=l197 lab=sa}
 C {lab_pin.sym} 520 1970 0 0 {name=l198 lab=sb}
-T {133k, gain 2 RL over this and 1/gm} 480 1990 0 0 0 0.2 0.2 {}
+T {154k, gain 2 RL over this and 1/gm} 480 1990 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 1940 0 0 {name=O3 l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1970 0 0 {name=l199 lab=sa}
 C {lab_pin.sym} 760 1940 0 0 {name=l200 lab=vbp}
@@ -299,7 +299,7 @@ C {lab_pin.sym} 1320 1970 0 0 {name=l209 lab=vss}
 C {lab_pin.sym} 1320 1940 0 0 {name=l210 lab=vss}
 T {diode} 1260 1990 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1940 0 0 {name=O6 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1910 0 0 {name=l211 lab=out}
+C {lab_pin.sym} 1580 1910 0 0 {name=l211 lab=oc}
 C {lab_pin.sym} 1540 1940 0 0 {name=l212 lab=da}
 C {lab_pin.sym} 1580 1970 0 0 {name=l213 lab=vss}
 C {lab_pin.sym} 1580 1940 0 0 {name=l214 lab=vss}
@@ -323,13 +323,13 @@ C {lab_pin.sym} 540 2170 0 0 {name=l225 lab=vdda}
 C {lab_pin.sym} 540 2200 0 0 {name=l226 lab=vdda}
 T {flip diode} 480 2250 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 2200 0 0 {name=O10 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 2230 0 0 {name=l227 lab=out}
+C {lab_pin.sym} 800 2230 0 0 {name=l227 lab=pc}
 C {lab_pin.sym} 760 2200 0 0 {name=l228 lab=nb}
 C {lab_pin.sym} 800 2170 0 0 {name=l229 lab=vdda}
 C {lab_pin.sym} 800 2200 0 0 {name=l230 lab=vdda}
 T {sources the holder side} 740 2250 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 2200 0 0 {name=O11 l=2u w=5.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 2230 0 0 {name=l231 lab=out}
+C {lab_pin.sym} 1060 2230 0 0 {name=l231 lab=o11c}
 C {lab_pin.sym} 1020 2200 0 0 {name=l232 lab=vbp}
 C {lab_pin.sym} 1060 2170 0 0 {name=l233 lab=vdda}
 C {lab_pin.sym} 1060 2200 0 0 {name=l234 lab=vdda}
@@ -342,6 +342,18 @@ C {sg13g2_pr/cap_cpara.sym} 1560 2200 0 0 {name=CP2 model=cparasitic C=10f spice
 C {lab_pin.sym} 1560 2170 0 0 {name=l237 lab=out}
 C {lab_pin.sym} 1560 2230 0 0 {name=l238 lab=vss}
 T {route to the peak detector} 1520 2250 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 2200 0 0 {name=O12 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 2170 0 0 {name=l401 lab=out}
+C {lab_pin.sym} 1800 2200 0 0 {name=l402 lab=vcn}
+C {lab_pin.sym} 1840 2230 0 0 {name=l403 lab=oc}
+C {lab_pin.sym} 1840 2200 0 0 {name=l404 lab=vss}
+T {cascode, the sink's drain no longer follows out} 1780 2250 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 2200 0 0 {name=O13 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 2170 0 0 {name=l405 lab=pc}
+C {lab_pin.sym} 2060 2200 0 0 {name=l406 lab=vcp}
+C {lab_pin.sym} 2100 2230 0 0 {name=l407 lab=out}
+C {lab_pin.sym} 2100 2200 0 0 {name=l408 lab=vdda}
+T {cascode, the source's drain no longer follows out} 2040 2250 0 0 0 0.2 0.2 {}
 T {baseline trim} 0 2350 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2460 0 0 {name=T1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l239 lab=bladj}
@@ -384,17 +396,35 @@ C {lab_pin.sym} 1580 2430 0 0 {name=l263 lab=vdda}
 C {lab_pin.sym} 1580 2460 0 0 {name=l264 lab=vdda}
 T {flip diode} 1520 2510 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2720 0 0 {name=T7 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2750 0 0 {name=l265 lab=out}
+C {lab_pin.sym} 20 2750 0 0 {name=l265 lab=t7c}
 C {lab_pin.sym} -20 2720 0 0 {name=l266 lab=tn}
 C {lab_pin.sym} 20 2690 0 0 {name=l267 lab=vdda}
 C {lab_pin.sym} 20 2720 0 0 {name=l268 lab=vdda}
 T {returns the trim current into out, so RL carries none} -40 2770 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 2720 0 0 {name=T8 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 2690 0 0 {name=l269 lab=out}
+C {lab_pin.sym} 280 2690 0 0 {name=l269 lab=t8c}
 C {lab_pin.sym} 240 2720 0 0 {name=l270 lab=ibias}
 C {lab_pin.sym} 280 2750 0 0 {name=l271 lab=vss}
 C {lab_pin.sym} 280 2720 0 0 {name=l272 lab=vss}
 T {takes the 1 uA standing part back} 220 2770 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 2720 0 0 {name=T9 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2690 0 0 {name=l409 lab=t7c}
+C {lab_pin.sym} 500 2720 0 0 {name=l410 lab=vcp}
+C {lab_pin.sym} 540 2750 0 0 {name=l411 lab=out}
+C {lab_pin.sym} 540 2720 0 0 {name=l412 lab=vdda}
+T {cascode, the output conductance of these sources bent the gain} 480 2770 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 2720 0 0 {name=T10 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 2690 0 0 {name=l413 lab=out}
+C {lab_pin.sym} 760 2720 0 0 {name=l414 lab=vcn}
+C {lab_pin.sym} 800 2750 0 0 {name=l415 lab=t8c}
+C {lab_pin.sym} 800 2720 0 0 {name=l416 lab=vss}
+T {cascode} 740 2770 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 2720 0 0 {name=O14 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 2690 0 0 {name=l417 lab=o11c}
+C {lab_pin.sym} 1020 2720 0 0 {name=l418 lab=vcp}
+C {lab_pin.sym} 1060 2750 0 0 {name=l419 lab=out}
+C {lab_pin.sym} 1060 2720 0 0 {name=l420 lab=vdda}
+T {cascode for the standing current} 1000 2770 0 0 0 0.2 0.2 {}
 T {baseline holder} 0 2870 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2980 0 0 {name=HB2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2950 0 0 {name=l273 lab=hbp}
