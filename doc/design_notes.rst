@@ -19,16 +19,34 @@ Extra feedback capacitance
    The well of the feedback MOS sat on the input and added about 5 fF to
    Cf. The well was moved to the output side.
 
-Noise of the bias lines (open)
+Noise of the bias lines
    The noise bench gave an ENC of 1063 e at tt, four times the limit. The
    CSA output noise was about 4.7 uV/rtHz at 100 kHz, 13 nV/rtHz at the
    input instead of about 1 nV/rtHz for the input device. The folding sink
-   mirrors the 10 uA reference 46 to 57 times from an undegenerated diode,
-   so the diode's channel noise reaches the folding node that much larger.
+   mirrored the 10 uA reference 46 to 57 times from an undegenerated diode,
+   so the diode's channel noise reached the folding node that much larger.
    With ideal 1 uF capacitors on the CSA's bias lines in a trial run the
-   ENC fell from 1100 e to 299 e at tt, while the same on the shaper's
-   bias lines changed nothing. The CSA's bias lines need filtering and the
-   folding sink degeneration.
+   ENC fell from 1100 e to 299 e at tt, while the same on the shaper's bias
+   lines changed nothing. The folding sink now has 1.5 kOhm of degeneration
+   (its mirror diodes share a matching 23 kOhm), and the ibias and input
+   cascode lines are filtered by NMOS and PMOS resistors in triode into 19
+   and 8 pF of cap_cmim, about 15 us each. The ENC is 285 e at tt, 278 e at
+   ss and 295 e at ff (noise bench).
+
+Filter with long resistors would not solve
+   Long rppd level shifts and single 100 to 200 um pass devices in the
+   filters left operating points with the CSA off, because the DC solve
+   failed and the fallback transient stopped before the large RC nodes had
+   settled. MOS diodes replaced the rppd shifts and each pass device became
+   four short links, which solve at every corner but filter less.
+
+Remaining noise (open)
+   At tt the input PMOS gives about 139 e and the feedback MOS about 67 e,
+   since it runs at about 55% of its saturation current with 8 mV across
+   it, 2.6 times the leakage's shot noise. The CSA is about 40% of the
+   output noise power, and the rest comes from the shaper's own amplifier
+   and transconductor devices, not from its bias lines. Two attempts are
+   recorded here: 1100 e, then 285 e at tt.
 
 Pole-zero copies and loop gain
    The 16 copies of the feedback MOS in the pole-zero network loaded the
@@ -61,18 +79,28 @@ Large peaks wrong by a quarter
    current of the CR transconductor were adjusted. The slewing CR pushes
    large peaks up and the slewing low-pass pulls them down.
 
-Linearity over corners (open)
+Linearity over corners
    First attempt: the CR and low-pass ranges were balanced at tt, giving a
    shaper INL of 0.84% at tt but 1.51% at ss and 1.16% at ff. Second
    attempt: eight pole-zero copies, a 1/200 CR mirror and a wider low-pass
    range gave 0.91%, 1.30% and 1.61%, and 0.95%, 1.40% and 1.28% for the
    held peak (linearity bench). Probes at tt showed three separate errors
    at 6 fC: +1.6% at the first stage, +2.7% in the output stage and -5% in
-   the CR and low-pass, with a minimum near 4.5 fC. The low-pass starts to
-   slew at its linear range, and the same range sets its large-signal
-   gain, so one transconductor cannot set the two apart. The CR and
-   low-pass ranges mix rppd and thermal-voltage terms in different shares,
-   so their balance moves with temperature and resistor corner.
+   the CR and low-pass, with a minimum near 4.5 fC. Third attempt: the
+   output stage's gain rose 2.5% with swing from the drain conductance of
+   the current sources on its output, even with ideal load resistors, so
+   all five sources on it were cascoded (gain 4.58 to 4.60 from 1 to
+   6 fC). With the output linear, the low-pass compressed from about 2 fC
+   while the CR expanded only from about 4 fC, and wider tails on both
+   (7.6 and 5.1 uA) make them cancel. The held-peak INL is 0.29% at tt,
+   0.31% at ss and 0.16% at ff (linearity bench). Both stages still slew at
+   full scale, but the peak now moves only 20 to 40 ns later at 6 fC.
+
+Operating point of the CSA and shaper (open)
+   Some pairs of CSA and shaper netlists gave no DC solution at one corner,
+   and the fallback left the CSA off with the shaper output near 2.9 V.
+   The DC loop from the CSA output through the pole-zero copies, the first
+   stage and the CR transconductor needs a start-up check.
 
 Output stage gain
    Body effect in an NMOS output pair gave a gain of 3 instead of 4.6 and a
@@ -200,6 +228,16 @@ Charge 7% high
 
 Channel
 -------
+
+Runs cut off on a loaded machine
+   With nine whole-channel runs and six mismatch samples sharing eight
+   cores, every channel run passed the default 30 minutes and was stopped
+   without a figure. The channel and threshold benches allow 60 minutes.
+
+Operating point of a mismatch sample (open)
+   The first mismatch sample of the trimmed bench at tt found no operating
+   point (timestep too small in the transient operating point). It is
+   listed with the DC loop of the CSA and shaper.
 
 Operating point of the whole channel
    The stopped ramp node has no DC path, and the control's outputs are 0 at

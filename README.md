@@ -6,7 +6,7 @@ The same comparator is the hit discriminator. While idle the ramp is parked a fe
 
 ## 1 Status
 
-Every analog leaf has a first-cut schematic, and the whole channel converts a 6 fC event in ngspice at the typical corner, with the conversion control running in d_cosim. The figures below come from the runs named beside them. Several rows of the specification are not met yet, and each stands in `signoff/pending` with its reason. CI prints that list.
+Every analog leaf has a first-cut schematic, and the whole channel converts a 6 fC event in ngspice at every corner, with the conversion control running in d_cosim. The figures below come from the runs named beside them. Several rows of the specification are not met yet, and each stands in `signoff/pending` with its reason. CI prints that list.
 
 ## 2 Pins
 
@@ -63,23 +63,32 @@ BL moves the baseline holder's target by half a code a step, and SLOPE sets the 
 
 ## 5 Results
 
-The table below gives the main figures of the schematic (no layout is extracted yet) at the typical corner, tt_3v3_27c, from `signoff sim` runs of each bench on 2026-12-22. The channel figures were taken with OFFSET = 0, before it was set to 3.
+The table below gives the main figures of the schematic, since no layout is extracted yet. They come from `signoff sim` runs of each bench on 2026-12-22 at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives).
 
-| Figure | Value | Bench | Limit |
-|---|---|---|---|
-| Code of a 6 fC event, 0 and 100 pA | 231, 232 | channel | 194 to 254 |
-| Hit to valid code, 6 fC | 11.03 us | channel | 12 us at ss |
-| Forced conversion (untrimmed pedestal) | 32 codes | channel | 8 ± 3 after trim |
-| Idle threshold | 2.79 codes | channel | 0.08 fC must not fire, 0.15 fC must |
-| ENC, 10 pF, 100 pA, .noise estimate | 1063 e rms | noise | 250 e rms |
-| Held-peak INL, 0.25 to 6 fC | 1.38% | linearity | 1% |
-| Peak time, 0.25 to 6 fC | 1.06 to 1.30 us | linearity | |
-| CSA loop phase margin | 84.1 deg | loop_csa | 60 deg |
-| Shaper loops, least phase margin | 87.8 deg | loop_shaper | 45 deg |
-| Peak hold loop phase margin | 55.0 deg | loop_hold | 45 deg |
-| VRST buffer phase margin | 65.3 deg | loop_ramp | 45 deg |
+| Figure | tt | ss | ff | Bench | Limit |
+|---|---|---|---|---|---|
+| Code of a 6 fC event, 0 and 100 pA, BL = 16, SLOPE = 8 | 231 | 243 | 218 | channel | 194 to 254 |
+| Hit to valid code, 6 fC | 11.01 us | 11.25 us | 10.75 us | channel | 12 us at ss |
+| Forced conversion, untrimmed pedestal | 13 | 14 | 11 | channel | 8 ± 3 after trim |
+| Idle threshold above the held baseline | 4.02 codes | 4.35 codes | 4.23 codes | channel | |
+| 0.08 fC fires, 0.15 fC fires | no, yes | no, yes | no, yes | threshold | no, yes |
+| BUSY falls after a conversion | 0.62 us | | | channel | |
+| ENC, 10 pF, 100 pA, .noise estimate | 285 e | 278 e | 295 e | noise | 250 e rms |
+| Held-peak INL, 0.25 to 6 fC | 0.29% | 0.31% | 0.16% | linearity | 1% |
+| Held gain | 99.7 mV/fC | | | linearity | |
+| Peak time, 0.25 and 6 fC | 0.983, 1.005 us | | | linearity | |
+| Baseline shift 11 us after 6 fC | 0.19 code | 0.13 code | 0.24 code | shaper | 0.5 code |
+| CSA A0 times beta | 203 | 217 | 167 | loop_csa | 100 |
+| CSA loop phase margin | 90.1 deg | 90.7 deg | 89.2 deg | loop_csa | 60 deg |
+| Shaper loops, least phase margin | 89.0 deg | 89.3 deg | 88.7 deg | loop_shaper | 45 deg |
+| Peak hold loop phase margin | 52.7 deg | 54.6 deg | 50.0 deg | loop_hold | 45 deg |
+| VRST buffer phase margin | 77.9 deg | 78.3 deg | 77.2 deg | loop_ramp | 45 deg |
+| Comparator delay on the ramp | 37.0 to 46.5 ns | 36.1 to 44.8 ns | 37.0 to 46.8 ns | comparator | 40 ns |
+| Power from both supplies and the references | 2.49 mW | | | power | 3 mW |
 
-The ENC and the INL miss their limits, and the forced conversion reads high, for the causes given in `doc/design_notes.rst`.
+The power figure was taken before the last changes to the CSA and shaper (CSA 465 uA, shaper 66 uA at the time against 460 uA and 84 uA now); CI measures it again. Of the 2.49 mW, 0.21 mW is the control as kit cells at transistor level (4.13 pJ a cycle waiting, 4.33 pJ counting).
+
+The ENC misses the specification's 250 e rms, and the stretch goal of 160 e, at every corner. About 40% of the noise power at tt comes from the CSA (the input PMOS and the feedback MOS) and the rest from the shaper's own amplifier and transconductor devices (`doc/design_notes.rst`). The gain and pedestal after trim, the model's agreement and the mismatch rows need the real-number model and its trim procedure, which are not built yet. From the channel bench at tt the untrimmed gain is (231 - 13)/6 = 36.3 codes/fC. The trimmed bench, which reads the gain from the comparator's crossing times, was run once at tt outside CI and did not finish within its 30 minutes on a loaded machine, so it has given no figure yet. Its first mismatch sample found no operating point.
 
 ## 6 Verification
 
@@ -91,12 +100,15 @@ The project needs `signoff`, its sign-off command, on the PATH. Only a last line
 
 The benches are plain ngspice decks in `bench/`, except the power bench, which is a command bench (`scripts/power.sh`). Charge is always a 30 ns current pulse from the detector model at IN (10 pF, leakage with its shot noise in the noise bench), so it is exact at every corner. The whole-channel benches run the control RTL in d_cosim (Icarus) with its outputs driving kit buffers on VDDD and the level shifters at transistor level.
 
-The table below gives the CPU time of one run of each long bench on one core of this machine, from the same runs.
+The table below gives the CPU time of one run of each long bench on one core of this machine, from the runs above. The whole-channel runs grow to well over 30 minutes of wall time when more runs than cores share the machine, so their benches allow 60 minutes.
 
 | Bench | Simulated | CPU |
 |---|---|---|
-| channel, whole channel with d_cosim | 23.5 us | 15.5 min |
-| power, control at transistor level alone | 200 ns | 8.6 min |
+| channel, whole channel with d_cosim | 23.5 us | 16 to 21 min |
+| threshold, whole channel | 16.5 us | about 13 min |
+| power, channel part | 22.5 us | 15 min |
+| power, control at transistor level | 630 ns | 16 min |
+| flow, OpenROAD to routing | | 10 min |
 | linearity | 66 us of the chain | 37 s |
 | noise | .noise and 7 us | 10 s |
 
@@ -107,7 +119,8 @@ The table below gives the CPU time of one run of each long bench on one core of 
 | xschem/ | leaf schematics (csa, gm_resistor, shaper, baseline_dac, peak_hold, ramp, comparator, bias, level_up) |
 | spice/ | hand-written levels above the leaves: front_end, channel_core and the channel macro |
 | rtl/ | conversion control, its synthesis script and the Verilator run |
-| bench/ | ngspice benches and the control's bench settings |
-| scripts/ | power bench, the gate netlist to SPICE writer and the loop opener |
+| bench/ | ngspice benches, the logic bench and the control's bench settings |
+| scripts/ | power, logic and flow benches, the gate netlist to SPICE writer and the loop opener |
+| flow/ | OpenROAD flow configuration and constraints of the control |
 | signoff/ | locked limits, configuration and open items |
 | doc/ | design notes and the review table |
