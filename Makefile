@@ -7,6 +7,7 @@ CONFIGS         := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
+OPENED    := build/bench/peak_hold_open.spice build/bench/ramp_open.spice
 
 .PHONY: all leaves rtl test signoff pending clean
 
@@ -26,8 +27,6 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
 # loops that close inside a cell, opened for the Tian probe
-OPENED := build/bench/peak_hold_open.spice build/bench/ramp_open.spice
-
 build/bench/peak_hold_open.spice: build/xschem/peak_hold.spice scripts/open_loop.py
 	@mkdir -p build/bench
 	python3 scripts/open_loop.py $< peak_hold XM6 2 $@
