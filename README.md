@@ -84,9 +84,9 @@ The table below gives the main figures of the schematic, since no layout is extr
 | Peak hold loop phase margin | 52.7 deg | 54.6 deg | 50.0 deg | loop_hold | 45 deg |
 | VRST buffer phase margin | 77.9 deg | 78.3 deg | 77.2 deg | loop_ramp | 45 deg |
 | Comparator delay on the ramp | 37.0 to 46.5 ns | 36.1 to 44.8 ns | 37.0 to 46.8 ns | comparator | 40 ns |
-| Power from both supplies and the references | 2.49 mW | | | power | 3 mW |
+| Power from both supplies and the references | 2.53 mW | | | power | 3 mW |
 
-The power figure was taken before the last changes to the CSA and shaper (CSA 465 uA, shaper 66 uA at the time against 460 uA and 84 uA now); CI measures it again. Of the 2.49 mW, 0.21 mW is the control as kit cells at transistor level (4.13 pJ a cycle waiting, 4.33 pJ counting).
+The power figure comes from the whole sign-off run of 2026-12-22 on a clean clone. Of the 2.53 mW, 0.21 mW is the control as kit cells at transistor level (4.13 pJ a cycle while waiting, 4.33 pJ while counting, weighted by 248 counting cycles of 1000). That run timed the whole sign-off at 41 minutes of wall time and 228 minutes of CPU on this machine. Its loop_hold and loop_ramp runs failed because the Makefile did not yet build their opened loop copies. After the fix, those two benches were run again at each corner from a clean clone, and the figures above come from that run.
 
 The ENC misses the specification's 250 e rms, and the stretch goal of 160 e, at every corner. About 40% of the noise power at tt comes from the CSA (the input PMOS and the feedback MOS) and the rest from the shaper's own amplifier and transconductor devices (`doc/design_notes.rst`). The gain and pedestal after trim, the model's agreement and the mismatch rows need the real-number model and its trim procedure, which are not built yet. From the channel bench at tt the untrimmed gain is (231 - 13)/6 = 36.3 codes/fC. The trimmed bench, which reads the gain from the comparator's crossing times, was run once at tt outside CI and did not finish within its 30 minutes on a loaded machine, so it has given no figure yet. Its first mismatch sample found no operating point.
 
