@@ -229,6 +229,13 @@ Charge 7% high
 Channel
 -------
 
+Opened loop copies missing in a clean build
+   The Makefile listed the opened copies of peak_hold and ramp as
+   prerequisites of the leaves before the variable that names them was
+   set, so a clean build made none, and the first whole sign-off run could
+   not run loop_hold or loop_ramp. The variable is now set with the others
+   at the top of the Makefile.
+
 Runs cut off on a loaded machine
    With nine whole-channel runs and six mismatch samples sharing eight
    cores, every channel run passed the default 30 minutes and was stopped
