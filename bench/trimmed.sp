@@ -24,12 +24,13 @@ ihit   vss   in  pwl(0 0 10.5u 0 10.502u 33.33n 10.53u 33.33n 10.532u 0
 * measurements
 * ----------------------------------------------------------------------------
 * Each code is read from the comparator's crossing during RUN, in fractional
-* cycles of 20 ns from the ramp's release, less the synchroniser's two
-* cycles, as the counter does. The integer codes are printed beside them.
+* cycles of 20 ns from the ramp's release. The counter's code counts the same
+* cycles, since its two synchroniser cycles are taken off. The integer codes
+* are printed beside them.
 .control
 save v(vddd) v(valid) v(xch.rrun) v(xch.cmp) v(code7) v(code6) v(code5) v(code4)
 + v(code3) v(code2) v(code1) v(code0)
-tran 2n 39u
+tran 2n 41u
 let half = v(vddd)[0] / 2
 let fractional = vector(4)
 let integer = vector(4)
