@@ -9,7 +9,7 @@ LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 OPENED    := build/bench/peak_hold_open.spice build/bench/ramp_open.spice
 
-.PHONY: all leaves rtl test signoff pending clean
+.PHONY: all leaves rtl test signoff pending channel clean
 
 all: leaves rtl
 
@@ -83,7 +83,19 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: signoff pending
+# known answers of the measurement scripts
+.PHONY: check
+check:
+	python3 tests/run.py
+
+# the open items are printed whatever the sign-off's result, and its status is kept
+test: check
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	    $(MAKE) --no-print-directory pending; exit $$status
+
+# the main job: one 6 fC conversion through the whole channel at typical
+channel: all
+	signoff sim signoff/nyapeakslope.toml channel --corner tt_3v3_27c --out build/signoff/channel_tt
 
 clean:
 	rm -rf build

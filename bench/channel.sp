@@ -32,13 +32,11 @@ tran 2n 23.5u
 let half = v(vddd)[0] / 2
 
 * forced conversion
-meas tran t_force_valid when v(valid)=$&half rise=1
 meas tran t_force_busy when v(busy)=$&half fall=2
 * idle threshold, just before the event
 meas tran ramp_idle find v(xch.xcore.ramp) at=10.9u
 meas tran held_idle find v(xch.xcore.xfe.held) at=10.9u
 * 6 fC event
-meas tran t_valid when v(valid)=$&half rise=2
 meas tran t_busy when v(busy)=$&half fall=3
 * code size from the ramp slope during the 6 fC run
 meas tran t_run when v(xch.rrun)=$&half rise=1 from=16.5u
@@ -48,22 +46,23 @@ meas tran ramp_a find v(xch.xcore.ramp) at=$&t_a
 meas tran ramp_b find v(xch.xcore.ramp) at=$&t_b
 let lsb = (ramp_b - ramp_a) / 2e-6 * 20e-9
 
-* code bits 50 ns after VALID rises
-let t_read = t_valid + 50n
-let t_fread = t_force_valid + 50n
-let code = 0
-let code_f = 0
-foreach bit 7 6 5 4 3 2 1 0
-  meas tran bit_now find v(code$bit) at=$&t_read
-  meas tran bit_force find v(code$bit) at=$&t_fread
-  let weight = 2^$bit
-  let code = code + weight * (bit_now gt half)
-  let code_f = code_f + weight * (bit_force gt half)
-end
+* code bits 50 ns after each VALID, forced conversion first
+let code_half = half
+let code_hit = 3u
+set code_edge = 1
+set code_valid = t_force_valid
+set code_bit = bit_force
+source $ROOT/bench/measure/code.ngs
+let code_force = code_value
 
-let code_6fc = code
-let code_force = code_f
-let hit_to_valid_us = (t_valid - 11e-6) * 1e6
+let code_hit = 11u
+set code_edge = 2
+set code_valid = t_valid
+set code_bit = bit_now
+source $ROOT/bench/measure/code.ngs
+let code_6fc = code_value
+let hit_to_valid_us = code_latency_us
+
 let threshold_codes = (ramp_idle - held_idle) / lsb
 let lsb_mv = lsb * 1e3
 let busy_fall_us = (t_busy - t_valid) * 1e6

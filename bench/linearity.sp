@@ -76,15 +76,9 @@ foreach start 2 16 30 44 58
 end
 
 * best-fit line and the worst residual in % of the 6 fC amplitude
-let n = 5
-let sum_q = mean(charge) * n
-let sum_a = mean(amplitude) * n
-let sum_qq = mean(charge * charge) * n
-let sum_qa = mean(charge * amplitude) * n
-let slope = (n * sum_qa - sum_q * sum_a) / (n * sum_qq - sum_q * sum_q)
-let intercept = (sum_a - slope * sum_q) / n
-let residual = abs(amplitude - (intercept + slope * charge))
-let inl_pct = vecmax(residual) / amplitude[4] * 100
+let inl_charge = charge
+let inl_amplitude = amplitude
+source $ROOT/bench/measure/inl.ngs
 let gain_mv_per_fc = slope * 1e3
 let peak_us_0p25fc = peak_time[0]
 let peak_us_1p5fc = peak_time[1]

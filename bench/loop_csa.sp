@@ -45,18 +45,22 @@ let amp = abs(v(out)/v(in))
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 40 100 1g
-let vx2 = v(fb)
-let ix2 = i(vprobe)
-let d = 2*(ac1.ix1*vx2 - ac1.vx1*ix2) + ac1.vx1 + ix2
-let t = -1/(1 - 1/d)
-let mag = abs(t)
-let ph = 180/pi*cph(t)
-meas ac fu when mag=1 fall=1
-meas ac phu find ph at=fu
-let pm_deg = 180 + phu
-let ugf_mhz = fu/1e6
+
+* loop gain and margin
+let tian_vx1 = ac1.vx1
+let tian_ix1 = ac1.ix1
+let tian_vx2 = v(fb)
+let tian_ix2 = i(vprobe)
+source $ROOT/bench/measure/tian.ngs
+set margin_fu = fu
+set margin_phase = phu
+source $ROOT/bench/measure/margin.ngs
+let pm_deg = margin_deg
+let ugf_mhz = margin_hz/1e6
+
 * A0 from the open-loop gain at 1 kHz, and beta from T over A at 400 kHz
 * where both the feedback and the input are capacitive.
+let mag = abs(loop_gain)
 let beta = mag[136]/ac1.amp[136]
 let a0 = ac1.amp[40]
 let a0_beta = a0*beta

@@ -33,6 +33,7 @@ xcmp   out ramp cmp vdda vddd 0 ib_c comparator
 * loop gain at three input levels
 * ----------------------------------------------------------------------------
 .control
+* A sourced script loads an empty circuit, so every analysis runs first.
 
 * input at 0.65 V
 alter vin dc = 0.65
@@ -44,16 +45,6 @@ let ix1 = i(vprobe)
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 40 100 10g
-let loop = -1/(1 - 1/(2*(ac1.ix1*v(out) - ac1.vx1*i(vprobe)) + ac1.vx1 + i(vprobe)))
-let mag = db(loop)
-let phase = 180/pi*cph(loop)
-meas ac fu when mag=0 fall=1
-meas ac phu find phase at=fu
-let pm = 180 + phu
-let ugf = fu/1e6
-let dc_db = mag[0]
-echo "pm_low_deg = $&pm"
-echo "dc_gain_low_db = $&dc_db"
 
 * input at 1.2 V
 alter vin dc = 1.2
@@ -65,16 +56,6 @@ let ix1 = i(vprobe)
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 40 100 10g
-let loop = -1/(1 - 1/(2*(ac3.ix1*v(out) - ac3.vx1*i(vprobe)) + ac3.vx1 + i(vprobe)))
-let mag = db(loop)
-let phase = 180/pi*cph(loop)
-meas ac fu when mag=0 fall=1
-meas ac phu find phase at=fu
-let pm = 180 + phu
-let ugf = fu/1e6
-let dc_db = mag[0]
-echo "pm_mid_deg = $&pm"
-echo "dc_gain_mid_db = $&dc_db"
 
 * input at 1.65 V
 alter vin dc = 1.65
@@ -86,18 +67,63 @@ let ix1 = i(vprobe)
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 40 100 10g
-let loop = -1/(1 - 1/(2*(ac5.ix1*v(out) - ac5.vx1*i(vprobe)) + ac5.vx1 + i(vprobe)))
-let mag = db(loop)
-let phase = 180/pi*cph(loop)
-meas ac fu when mag=0 fall=1
-meas ac phu find phase at=fu
-let pm = 180 + phu
-let ugf = fu/1e6
-let dc_db = mag[0]
+
+* loop gain at each level, crossing found in dB
+set margin_fu = fu
+set margin_phase = phu
+set margin_db
+
+setplot ac2
+let tian_vx1 = ac1.vx1
+let tian_ix1 = ac1.ix1
+let tian_vx2 = v(out)
+let tian_ix2 = i(vprobe)
+source $ROOT/bench/measure/tian.ngs
+source $ROOT/bench/measure/margin.ngs
+let pm = margin_deg
+let ugf = margin_hz/1e6
+let dc_db = loop_mag[0]
+echo "pm_low_deg = $&pm"
+echo "dc_gain_low_db = $&dc_db"
+
+setplot ac4
+let tian_vx1 = ac3.vx1
+let tian_ix1 = ac3.ix1
+let tian_vx2 = v(out)
+let tian_ix2 = i(vprobe)
+source $ROOT/bench/measure/tian.ngs
+source $ROOT/bench/measure/margin.ngs
+let pm = margin_deg
+let ugf = margin_hz/1e6
+let dc_db = loop_mag[0]
+echo "pm_mid_deg = $&pm"
+echo "dc_gain_mid_db = $&dc_db"
+
+setplot ac6
+let tian_vx1 = ac5.vx1
+let tian_ix1 = ac5.ix1
+let tian_vx2 = v(out)
+let tian_ix2 = i(vprobe)
+source $ROOT/bench/measure/tian.ngs
+source $ROOT/bench/measure/margin.ngs
+let pm = margin_deg
+let ugf = margin_hz/1e6
+let dc_db = loop_mag[0]
 echo "pm_high_deg = $&pm"
 echo "dc_gain_high_db = $&dc_db"
-let pm_deg = min(min(ac2.pm, ac4.pm), ac6.pm)
-let ugf_mhz = max(max(ac2.ugf, ac4.ugf), ac6.ugf)
+
+* least margin and highest crossing of the three
+let worst_of = vector(3)
+let worst_of[0] = ac2.pm
+let worst_of[1] = ac4.pm
+let worst_of[2] = ac6.pm
+source $ROOT/bench/measure/worst.ngs
+let pm_deg = worst_least
+let worst_of[0] = ac2.ugf
+let worst_of[1] = ac4.ugf
+let worst_of[2] = ac6.ugf
+source $ROOT/bench/measure/worst.ngs
+let ugf_mhz = worst_most
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 .endc

@@ -80,10 +80,8 @@ iinjc     0 xdutc.vrst dc 0 ac 1
 * ----------------------------------------------------------------------------
 * measurements
 * ----------------------------------------------------------------------------
-* The buffer's feedback is a wire inside the cell, so the loop is not broken.
-* Its loop gain is taken as T = H/(1 - H), H being the closed-loop gain from the
-* tap. A Tian probe on a cut copy of the cell gave more margin at tt (78
-* against 65 deg), so this figure is the conservative one.
+* Cases a and b give the margin from the Tian probe, and case c the output
+* resistance with the loop closed inside the cell.
 .control
 * Tian probe: voltage injection, then current injection, both cases at once
 ac dec 40 1k 2g
@@ -98,33 +96,41 @@ alter iprobb ac = 1
 ac dec 40 1k 2g
 
 * Cr off
-let t = -1/(1 - 1/(2*(ac1.ix1a*v(vrsta) - ac1.vx1a*i(vproba)) + ac1.vx1a + i(vproba)))
-let tmag = mag(t)
-let tph = 180 / pi * cph(t)
-meas ac ugf_off when tmag=1 fall=1
-meas ac ph_off find tph at=$&ugf_off
-let pm_off_deg = 180 + ph_off
-let ugf_off_mhz = ugf_off / 1e6
-let a0_db = db(tmag[0])
+let tian_vx1 = ac1.vx1a
+let tian_ix1 = ac1.ix1a
+let tian_vx2 = v(vrsta)
+let tian_ix2 = i(vproba)
+source $ROOT/bench/measure/tian.ngs
+set margin_fu = ugf_off
+set margin_phase = ph_off
+source $ROOT/bench/measure/margin.ngs
+let pm_off_deg = margin_deg
+let ugf_off_mhz = margin_hz / 1e6
+let a0_db = db(loop_mag[0])
 echo "pm_off_deg = $&pm_off_deg"
 echo "ugf_off_mhz = $&ugf_off_mhz"
 echo "a0_db = $&a0_db"
 
 * Cr on
-let t = -1/(1 - 1/(2*(ac1.ix1b*v(vrstb) - ac1.vx1b*i(vprobb)) + ac1.vx1b + i(vprobb)))
-let tmag = mag(t)
-let tph = 180 / pi * cph(t)
-meas ac ugf_on when tmag=1 fall=1
-meas ac ph_on find tph at=$&ugf_on
-let pm_on_deg = 180 + ph_on
-let ugf_on_mhz = ugf_on / 1e6
+let tian_vx1 = ac1.vx1b
+let tian_ix1 = ac1.ix1b
+let tian_vx2 = v(vrstb)
+let tian_ix2 = i(vprobb)
+source $ROOT/bench/measure/tian.ngs
+set margin_fu = ugf_on
+set margin_phase = ph_on
+source $ROOT/bench/measure/margin.ngs
+let pm_on_deg = margin_deg
+let ugf_on_mhz = margin_hz / 1e6
 echo "pm_on_deg = $&pm_on_deg"
 echo "ugf_on_mhz = $&ugf_on_mhz"
 
-let pm_deg = pm_off_deg
-if pm_on_deg < pm_off_deg
-  let pm_deg = pm_on_deg
-end
+* the lesser of the two
+let worst_of = vector(2)
+let worst_of[0] = pm_off_deg
+let worst_of[1] = pm_on_deg
+source $ROOT/bench/measure/worst.ngs
+let pm_deg = worst_least
 echo "pm_deg = $&pm_deg"
 
 * output resistance with Cr on

@@ -58,27 +58,33 @@ alter vprobe ac = 0
 alter iprobe ac = 1
 alter vladder ac = 0
 ac dec 40 1 1g
-let vx2 = v(finn)
-let ix2 = i(vprobe)
-let d = 2*(ac1.ix1*vx2 - ac1.vx1*ix2) + ac1.vx1 + ix2
-let tf = -1/(1 - 1/d)
-let magf = abs(tf)
-let phf = 180/pi*cph(tf)
-meas ac fuf when magf=1 fall=1
-meas ac phuf find phf at=fuf
-let th = ac1.hold/(1 - ac1.hold)
-let magh = abs(th)
-let phh = 180/pi*cph(th)
-meas ac fuh when magh=1 fall=1
-meas ac phuh find phh at=fuh
-let pm_follower_deg = 180 + phuf
-let pm_holder_deg = 180 + phuh
-let ugf_follower_khz = fuf/1e3
-let ugf_holder_khz = fuh/1e3
-let pm_deg = pm_follower_deg
-if pm_holder_deg < pm_deg
-  let pm_deg = pm_holder_deg
-end
+
+* follower
+let tian_vx1 = ac1.vx1
+let tian_ix1 = ac1.ix1
+let tian_vx2 = v(finn)
+let tian_ix2 = i(vprobe)
+source $ROOT/bench/measure/tian.ngs
+set margin_fu = fuf
+set margin_phase = phuf
+source $ROOT/bench/measure/margin.ngs
+let pm_follower_deg = margin_deg
+let ugf_follower_khz = margin_hz/1e3
+
+* holder
+let loop_gain = ac1.hold/(1 - ac1.hold)
+set margin_fu = fuh
+set margin_phase = phuh
+source $ROOT/bench/measure/margin.ngs
+let pm_holder_deg = margin_deg
+let ugf_holder_khz = margin_hz/1e3
+
+* the lesser of the two
+let worst_of = vector(2)
+let worst_of[0] = pm_follower_deg
+let worst_of[1] = pm_holder_deg
+source $ROOT/bench/measure/worst.ngs
+let pm_deg = worst_least
 echo "pm_follower_deg = $&pm_follower_deg"
 echo "ugf_follower_khz = $&ugf_follower_khz"
 echo "pm_holder_deg = $&pm_holder_deg"

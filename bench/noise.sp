@@ -50,14 +50,15 @@ noise v(xfe.held) ihit dec 20 100 1g 1
 setplot noise2
 set noise_total = $&onoise_total
 tran 2n 7u
-let noise_v = $noise_total
-let q_e = v(q_read)[0] / 1.602177e-19
-meas tran base find v(xfe.held) at=1.9u
-meas tran top max v(xfe.held) from=2u to=7u
-let per_e = (top - base) / q_e
-let enc_e = noise_v / per_e
-let output_noise_uv = noise_v * 1e6
-let gain_uv_per_e = per_e * 1e6
+
+* ENC, one electron's peak against the output noise
+let enc_noise = $noise_total
+let enc_held = v(xfe.held)
+let enc_charge = v(q_read)[0]
+let enc_t_base = 1.9u
+let enc_t_from = 2u
+let enc_t_to = 7u
+source $ROOT/bench/measure/enc.ngs
 echo "output_noise_uv = $&output_noise_uv"
 echo "gain_uv_per_e = $&gain_uv_per_e"
 echo "enc_e = $&enc_e"

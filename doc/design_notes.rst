@@ -45,8 +45,43 @@ Remaining noise (open)
    since it runs at about 55% of its saturation current with 8 mV across
    it, 2.6 times the leakage's shot noise. The CSA is about 40% of the
    output noise power, and the rest comes from the shaper's own amplifier
-   and transconductor devices, not from its bias lines. Two attempts are
-   recorded here: 1100 e, then 285 e at tt.
+   and transconductor devices, not from its bias lines. By block, in
+   quadrature at tt: shaper 209 e, CSA 180 e, peak hold 62 e, leakage
+   28 e; the shaper's output stage alone gives 125 e, led by RO3 (66 e),
+   the low-pass's O3 (61 e), B1 (54 e) and RO1 (51 e) (noise bench,
+   per-device listing, tt).
+
+   First attempt: 1100 e, the bias lines (above). Second attempt: filtered
+   bias lines, 285 e at tt, 278 e at ss, 295 e at ff. Third attempt, two
+   trial variants of the shaper run outside the configuration: A, 300 fF
+   of cap_cmim on the shaper output, gave 256, 248 and 269 e; B, 500 fF on
+   the output with the low-pass mirrors at 1/50 into 276 fF, the RO3/RN2
+   and O3/N2 sink mirrors at 1/10 with 8 um devices and the tails widened
+   from 4.1 to 4.7 um, gave 231, 224 and 245 e with a held-peak INL of
+   0.39, 0.31 and 0.23% (noise and linearity benches, tt, ss, ff). Each
+   variant made some bench at some corner fall back to the transient
+   operating point with the CSA off (see the operating point entry below),
+   so neither was kept, and the product stays at the second attempt. The
+   row stays open with 285 e as its figure.
+
+Stalled at power-up
+   With the supplies ramping from zero the CSA output rose to VDDA before
+   its input moved, and only the feedback MOS, about 0.2 nA at that bias,
+   lifted IN across the 10 pF strip. The CSA stayed stalled for 78 to
+   119 ms (startup bench, first run). A diode-connected PMOS, 0.5/4 um,
+   from FB to IN now lifts IN while FB is near VDDA and is off with 8 mV
+   across it in use. The CSA settles within 0.49 to 0.56 ms, after power-up
+   and after release from the stalled state, at every corner (startup
+   bench). The shaper output then takes 8 to 11 ms more, because the
+   baseline holder's capacitor starts empty and is charged by about
+   0.4 nA, so the channel is ready about 20 ms after power-up.
+
+Clamp capacitance added to Cf
+   The first clamp had its well on FB, so its gate capacitance sat between
+   IN and FB in parallel with Cf, and the ENC at tt rose from 285 e to
+   296 e (noise bench). A short 0.5/0.45 um clamp gave 287 e but leaks
+   more; with its well on VDDA the 0.5/4 um clamp's gate capacitance loads
+   IN, beside 10 pF, and the ENC is 285 e again (noise bench, tt).
 
 Pole-zero copies and loop gain
    The 16 copies of the feedback MOS in the pole-zero network loaded the
@@ -100,7 +135,11 @@ Operating point of the CSA and shaper (open)
    Some pairs of CSA and shaper netlists gave no DC solution at one corner,
    and the fallback left the CSA off with the shaper output near 2.9 V.
    The DC loop from the CSA output through the pole-zero copies, the first
-   stage and the CR transconductor needs a start-up check.
+   stage and the CR transconductor settles from power-up and from a
+   stalled CSA at every corner since the start-up clamp (startup bench),
+   but a DC solve that fails still falls back to a transient that may stop
+   before the large RC nodes settle, and the noise variants of the third
+   attempt met this.
 
 Output stage gain
    Body effect in an NMOS output pair gave a gain of 3 instead of 4.6 and a
@@ -245,6 +284,23 @@ Operating point of a mismatch sample (open)
    The first mismatch sample of the trimmed bench at tt found no operating
    point (timestep too small in the transient operating point). It is
    listed with the DC loop of the CSA and shaper.
+
+Untrimmed pedestal beyond the BL range (open)
+   The trimmed bench at tt reads an untrimmed pedestal of 12.2 codes where
+   8 is nominal, and 15.9 and 23.9 codes in the second and third mismatch
+   samples (the others were not run to the end). BL moves the pedestal by
+   only 8 codes down, so the third sample could not be trimmed. The nominal
+   4.2 codes are about what the comparator delay and the holder offset
+   add. The spread between samples has not been traced to its devices yet.
+   In the third sample the 5 fC event was still converting when the run
+   ended, and the run now lasts 41 us.
+
+SETTLE shorter than five holder time constants
+   The product's SETTLE was 25000 cycles (0.5 ms), while the plan asks for
+   five holder time constants at the slowest corner. The shaper bench
+   measures the holder's time constant at 104.7 us at tt, 91.8 us at ss and
+   111.5 us at ff, so 0.5 ms was 4.5 time constants at ff. SETTLE is now
+   30000 cycles (0.6 ms, 5.4 time constants at ff).
 
 Operating point of the whole channel
    The stopped ramp node has no DC path, and the control's outputs are 0 at

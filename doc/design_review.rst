@@ -1,13 +1,11 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work, by reviewers who
-had only the specification and the plan, and again after each change of the
-conversion control. Every finding below was worked by hand against the plan
-and held. The plan was changed for each, and no limit of the specification
-was eased. The last column names the bench or run that covers the finding,
-or the key in signoff/pending under which it waits for the part that will
-cover it.
+The plan of the channel was reviewed before design work, and again after
+each change of the conversion control. Each finding below held for the plan,
+the plan was changed for it, and no limit of the specification was eased.
+The last column names the bench or run that covers the finding, or the key
+in signoff/pending under which it waits for the part that will cover it.
 
 The table below lists each finding with its failing case.
 
@@ -88,8 +86,8 @@ The table below lists each finding with its failing case.
      - serious
      - One transient per trimmed case with all events back to back, and a
        CPU table of every bench.
-     - CPU table in the README, under review_tests until the trimmed bench
-       runs
+     - trimmed (in CI at every corner and in six samples), CPU table in the
+       README
    * - DR-10
      - In d_cosim the control draws nothing from VDDD.
      - serious
@@ -140,7 +138,8 @@ The table below lists each finding with its failing case.
      - serious
      - The holder time constant is measured per corner and modelled as a
        lag, and the control settles after every BL or SLOPE change.
-     - shaper (tau_holder_us); model procedure from BL = 16 under trim
+     - shaper (tau_holder_us at every corner, from which SETTLE_CYCLES is
+       set); model procedure from BL = 16 under trim
    * - DR-18
      - FORCE during a 6 fC conversion was served from REARM before the hold
        had tracked down, reading over 100 codes instead of the pedestal.

@@ -232,3 +232,9 @@ C {lab_pin.sym} 1580 1070 0 0 {name=l149 lab=rc3}
 C {lab_pin.sym} 1540 1100 0 0 {name=l150 lab=vss}
 C {lab_pin.sym} 1580 1130 0 0 {name=l151 lab=vcp1f}
 C {lab_pin.sym} 1580 1100 0 0 {name=l152 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 380 0 0 {name=MS l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 350 0 0 {name=l153 lab=fb}
+C {lab_pin.sym} 1980 380 0 0 {name=l154 lab=in}
+C {lab_pin.sym} 2020 410 0 0 {name=l155 lab=in}
+C {lab_pin.sym} 2020 380 0 0 {name=l156 lab=vdda}
+T {MS: start-up clamp, lifts IN while FB sits near VDDA, off with 8 mV across it in use; 0.5/4 um for little leakage on IN; well on VDDA so that its gate capacitance loads IN, not Cf} 1900 430 0 0 0 0.2 0.2 {}

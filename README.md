@@ -4,11 +4,103 @@ nyapeakslope is one self-triggered readout channel for a CdTe strip detector on 
 
 The same comparator is the hit discriminator. While idle the ramp is parked a few codes above the baseline that the comparator sees, at a level that the control finds itself by searching from below the baseline and averaging. A slow baseline holder servoes the shaper output to VBL and is frozen while a peak is held.
 
-## 1 Status
+## 1 Block diagram
 
-Every analog leaf has a first-cut schematic, and the whole channel converts a 6 fC event in ngspice at every corner, with the conversion control running in d_cosim. The figures below come from the runs named beside them. Several rows of the specification are not met yet, and each stands in `signoff/pending` with its reason. CI prints that list.
+```
+          Cf || MF (+ start-up clamp)
+        +----||-----+
+        |           |         pole-zero and CR-RC2 shaper      peak hold
+ IN ----+--[ CSA ]--+--> PZ --> CR gm --> RC gm --> RC gm --> [ D&H ] ---+
+ INJ --||                        ^ baseline holder to VBL        ^ PEAK  |
+      Cinj                       | (frozen while PEAK is high)   |       v
+                             BL DAC <--- BL[4:0]                 |    (+)
+                                                                 |   comparator --> level_up
+ IBIAS, ISHAPE --> bias (VBL, VRST, block currents)              |    (-)              |
+                                                                 |     ^               v
+              SLOPE[3:0] --> ramp (Cr, VRST buffer) -------------|-----+      conversion control
+                                ^                                |            (50 MHz, counter)
+                                +--- RAMP_RST, RAMP_RUN, PEAK ---+----------- CLK, RST_N, FORCE
+                                                                              CODE[7:0], VALID, BUSY
+```
 
-## 2 Pins
+The analog blocks run on VDDA (3.0 to 3.6 V) and the control on VDDD (1.08 to 1.32 V). The control's outputs reach the analog blocks through level shifters (level_up), and the comparator's output comes back at VDDD.
+
+## 2 Results
+
+The figures below are schematic figures, since no layout is extracted yet. They come from `signoff sim` runs of each bench on 2026-12-22 at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The limit column gives the specification's limit, or the project's own where the specification has none.
+
+| Figure | tt | ss | ff | Bench | Limit |
+|---|---|---|---|---|---|
+| Code of a 6 fC event, 0 and 100 pA, BL = 16, SLOPE = 8 | 231 | 243 | 218 | channel | 194 to 254 |
+| Hit to valid code, 6 fC | 11.01 us | 11.25 us | 10.75 us | channel | 12 us at ss |
+| Forced conversion, untrimmed pedestal | 13 | 14 | 11 | channel | 8 ± 3 after trim |
+| Idle threshold above the held baseline | 4.02 codes | 4.35 codes | 4.23 codes | channel | |
+| 0.08 fC fires, 0.15 fC fires | no, yes | no, yes | no, yes | threshold | no, yes |
+| BUSY falls after a conversion | 0.62 us | | | channel | |
+| ENC, 10 pF, 100 pA, .noise estimate | 285 e | 278 e | 295 e | noise | 250 e rms |
+| Held-peak INL, 0.25 to 6 fC | 0.29% | 0.31% | 0.16% | linearity | 1% |
+| Held gain | 99.7 mV/fC | | | linearity | |
+| Peak time, 0.25 and 6 fC | 0.983, 1.005 us | | | linearity | |
+| Baseline shift 11 us after 6 fC | 0.19 code | 0.13 code | 0.24 code | shaper | 0.5 code |
+| CSA A0 times beta | 203 | 217 | 167 | loop_csa | 100 |
+| CSA loop phase margin | 90.1 deg | 90.7 deg | 89.2 deg | loop_csa | 60 deg |
+| Shaper loops, least phase margin | 89.0 deg | 89.3 deg | 88.7 deg | loop_shaper | 45 deg |
+| Peak hold loop phase margin | 52.7 deg | 54.6 deg | 50.0 deg | loop_hold | 45 deg |
+| VRST buffer phase margin | 77.9 deg | 78.3 deg | 77.2 deg | loop_ramp | 45 deg |
+| Comparator delay on the ramp | 37.0 to 46.5 ns | 36.1 to 44.8 ns | 37.0 to 46.8 ns | comparator | 40 ns |
+| CSA settled after power-up, after a stall | 0.52, 0.49 ms | 0.49, 0.49 ms | 0.56, 0.53 ms | startup | 2 ms |
+| Shaper at its baseline after power-up, after a stall | 9.5, 9.4 ms | 10.7, 10.7 ms | 8.0, 11.2 ms | startup | 20 ms |
+| Holder time constant | 104.7 us | 91.8 us | 111.5 us | shaper | |
+| Power from both supplies and the references | 2.53 mW | | | power | 3 mW |
+
+The ENC misses the specification's 250 e rms, and the stretch goal of 160 e, at every corner, after three recorded attempts. About 40% of the noise power at tt comes from the CSA (the input PMOS and the feedback MOS) and the rest from the shaper's own amplifier and transconductor devices (doc/design_notes.rst). The gain and pedestal after trim, the model's agreement and the mismatch rows need the real-number model and its trim procedure, which are not built yet. Every row not met and every part not built yet stands in `signoff/pending` with its reason, and CI prints that list.
+
+The trimmed bench, one whole-channel transient with a forced conversion and 1, 3 and 5 fC events back to back at mid-scale trims, reads at tt an untrimmed pedestal of 12.2 codes and an untrimmed gain of 36.55 codes/fC from the comparator's crossing times (codes 49, 123 and 195 at 1, 3 and 5 fC), against 36 codes/fC nominal. Its second and third mismatch samples read pedestals of 15.9 and 23.9 codes, beyond the 8 codes that BL can move down, and its first sample found no operating point (trimmed bench, run of 2026-12-22 before the start-up clamp).
+
+After power-up the CSA settles within about 0.6 ms, and the shaper output reaches its baseline within about 11 ms, because the baseline holder's capacitor starts empty. Hold RST_N low, or discard conversions, for 20 ms after the supplies are up.
+
+## 3 Running it
+
+The main job converts one 6 fC event through the whole channel at typical, with the control running in d_cosim:
+
+    make channel
+
+The tests build everything (leaf netlists with xschem, the control in Icarus and Verilator and as sg13g2_stdcell cells with Yosys), run the known-answer tests of the project's measurement code, run the sign-off on each configuration in `signoff/`, and print the open items:
+
+    make test
+
+The project needs `signoff`, its sign-off command, on the PATH, with xschem, ngspice, Icarus Verilog, Verilator, Yosys, the OpenROAD flow and the IHP SG13G2 kit under `$PDK_ROOT`. CI runs `.ci/run`, which checks for them and calls `make test`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item of `signoff/pending`.
+
+The known-answer tests (`make check`, `tests/run.py` with its cases in `tests/cases/`) run the benches' shared measurement scripts in `bench/measure/` (ENC, INL, Tian loop margin, worst of a set, settling, code reading) and the power sum on inputs with known answers, and check that a missing or garbled input fails.
+
+## 4 Run time
+
+The table below gives the CPU time of one run of each bench at tt on one core of this machine. The short benches were timed with `/usr/bin/time` around `signoff sim <bench> --corner tt_3v3_27c` on 2026-12-22 (user CPU, one ngspice thread; it includes the command's own few tenths of a second). The whole-channel figures come from the whole sign-off runs of 2026-12-22, whose runs shared the machine, so their wall time grows well over 30 minutes when more runs than cores run at once; those benches allow 60 minutes. A bench with mismatch rows runs the nominal case and six samples, each as long as one run.
+
+| Bench | Simulated | CPU at tt |
+|---|---|---|
+| channel, whole channel with d_cosim | 23.5 us | 16 to 21 min |
+| threshold, whole channel | 16.5 us | about 13 min |
+| trimmed, whole channel, nominal and six samples | 41 us | about 29 min a run |
+| power, channel part | 22.5 us | 15 min |
+| power, control at transistor level | 630 ns | 16 min |
+| flow, OpenROAD to routing | | 10 min |
+| linearity | 66 us of the chain | 39 s |
+| startup, two front ends | 50 ms | 35 s |
+| shaper | | 34 s |
+| noise | .noise and 7 us | 15 s |
+| ramp | | 7.1 s |
+| loop_shaper | .ac | 4.5 s |
+| loop_csa | .ac | 4.4 s |
+| loop_ramp | .ac | 4.2 s |
+| hold | | 2.9 s |
+| comparator | | 2.3 s |
+| baseline_dac | | 2.2 s |
+| logic, control bench in Icarus | | 1.8 s |
+| level_up | | 1.7 s |
+| loop_hold | .ac | 1.5 s |
+
+## 5 Pins
 
 The macro has the pins below. Logic pins swing between VSS and VDDD, and analog pins are referred to VSS.
 
@@ -30,7 +122,7 @@ The macro has the pins below. Logic pins swing between VSS and VDDD, and analog 
 | VALID | out | VDDD | high from the code latch until the next hit or FORCE |
 | BUSY | out | VDDD | high from a hit until idle, while FORCE is pending and during every settle and search |
 
-## 3 Operation
+## 6 Operation
 
 The conversion control (`rtl/conversion_control.sv`) runs on CLK. CMP and FORCE pass through two-flop synchronisers, and BL and SLOPE are sampled so that a change of either restarts the settle. Its states are listed below.
 
@@ -53,66 +145,15 @@ The parameters are set as below in the product and in the transistor benches, wh
 |---|---|---|
 | WAIT_CYCLES | 290 | 290 |
 | N_SEARCH | 16 | 2 |
-| SETTLE_CYCLES | 25000 (0.5 ms) | 0 |
+| SETTLE_CYCLES | 30000 (0.6 ms, five holder time constants at ff and some margin) | 0 |
 | REFRESH_CYCLES | 50000 (1 ms) | 2000 (40 us) |
-| SPREAD, OFFSET | 8, 0 | 8, 0 |
+| SPREAD, OFFSET | 8, 3 | 8, 3 |
 
-## 4 Trim
+## 7 Trim
 
 BL moves the baseline holder's target by half a code a step, and SLOPE sets the ramp current to 1 + (SLOPE - 7.5) x 1.2% of nominal. The pedestal is found with forced conversions by a binary search of BL, in which a code of 0 counts as below target, and SLOPE is chosen from 1 fC and 5 fC injections so that (C5 - C1)/4 is closest to 36. Every step waits for VALID with a time-out and one retry. The procedure on the real-number model is not built yet.
 
-## 5 Results
-
-The table below gives the main figures of the schematic, since no layout is extracted yet. They come from `signoff sim` runs of each bench on 2026-12-22 at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives).
-
-| Figure | tt | ss | ff | Bench | Limit |
-|---|---|---|---|---|---|
-| Code of a 6 fC event, 0 and 100 pA, BL = 16, SLOPE = 8 | 231 | 243 | 218 | channel | 194 to 254 |
-| Hit to valid code, 6 fC | 11.01 us | 11.25 us | 10.75 us | channel | 12 us at ss |
-| Forced conversion, untrimmed pedestal | 13 | 14 | 11 | channel | 8 ± 3 after trim |
-| Idle threshold above the held baseline | 4.02 codes | 4.35 codes | 4.23 codes | channel | |
-| 0.08 fC fires, 0.15 fC fires | no, yes | no, yes | no, yes | threshold | no, yes |
-| BUSY falls after a conversion | 0.62 us | | | channel | |
-| ENC, 10 pF, 100 pA, .noise estimate | 285 e | 278 e | 295 e | noise | 250 e rms |
-| Held-peak INL, 0.25 to 6 fC | 0.29% | 0.31% | 0.16% | linearity | 1% |
-| Held gain | 99.7 mV/fC | | | linearity | |
-| Peak time, 0.25 and 6 fC | 0.983, 1.005 us | | | linearity | |
-| Baseline shift 11 us after 6 fC | 0.19 code | 0.13 code | 0.24 code | shaper | 0.5 code |
-| CSA A0 times beta | 203 | 217 | 167 | loop_csa | 100 |
-| CSA loop phase margin | 90.1 deg | 90.7 deg | 89.2 deg | loop_csa | 60 deg |
-| Shaper loops, least phase margin | 89.0 deg | 89.3 deg | 88.7 deg | loop_shaper | 45 deg |
-| Peak hold loop phase margin | 52.7 deg | 54.6 deg | 50.0 deg | loop_hold | 45 deg |
-| VRST buffer phase margin | 77.9 deg | 78.3 deg | 77.2 deg | loop_ramp | 45 deg |
-| Comparator delay on the ramp | 37.0 to 46.5 ns | 36.1 to 44.8 ns | 37.0 to 46.8 ns | comparator | 40 ns |
-| Power from both supplies and the references | 2.53 mW | | | power | 3 mW |
-
-The power figure comes from the whole sign-off run of 2026-12-22 on a clean clone. Of the 2.53 mW, 0.21 mW is the control as kit cells at transistor level (4.13 pJ a cycle while waiting, 4.33 pJ while counting, weighted by 248 counting cycles of 1000). That run timed the whole sign-off at 41 minutes of wall time and 228 minutes of CPU on this machine. Its loop_hold and loop_ramp runs failed because the Makefile did not yet build their opened loop copies. After the fix, those two benches were run again at each corner from a clean clone, and the figures above come from that run.
-
-The ENC misses the specification's 250 e rms, and the stretch goal of 160 e, at every corner. About 40% of the noise power at tt comes from the CSA (the input PMOS and the feedback MOS) and the rest from the shaper's own amplifier and transconductor devices (`doc/design_notes.rst`). The gain and pedestal after trim, the model's agreement and the mismatch rows need the real-number model and its trim procedure, which are not built yet. From the channel bench at tt the untrimmed gain is (231 - 13)/6 = 36.3 codes/fC. The trimmed bench, which reads the gain from the comparator's crossing times, was run once at tt outside CI and did not finish within its 30 minutes on a loaded machine, so it has given no figure yet. Its first mismatch sample found no operating point.
-
-## 6 Verification
-
-CI runs `.ci/run`, which installs what it needs and calls the test command below. It builds the leaf netlists with xschem, the control in Icarus and Verilator and as sg13g2_stdcell cells with Yosys, and then runs sign-off on each configuration in `signoff/`.
-
-    make test
-
-The project needs `signoff`, its sign-off command, on the PATH. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item of `signoff/pending`, which `make test` prints after the run.
-
-The benches are plain ngspice decks in `bench/`, except the power bench, which is a command bench (`scripts/power.sh`). Charge is always a 30 ns current pulse from the detector model at IN (10 pF, leakage with its shot noise in the noise bench), so it is exact at every corner. The whole-channel benches run the control RTL in d_cosim (Icarus) with its outputs driving kit buffers on VDDD and the level shifters at transistor level.
-
-The table below gives the CPU time of one run of each long bench on one core of this machine, from the runs above. The whole-channel runs grow to well over 30 minutes of wall time when more runs than cores share the machine, so their benches allow 60 minutes.
-
-| Bench | Simulated | CPU |
-|---|---|---|
-| channel, whole channel with d_cosim | 23.5 us | 16 to 21 min |
-| threshold, whole channel | 16.5 us | about 13 min |
-| power, channel part | 22.5 us | 15 min |
-| power, control at transistor level | 630 ns | 16 min |
-| flow, OpenROAD to routing | | 10 min |
-| linearity | 66 us of the chain | 37 s |
-| noise | .noise and 7 us | 10 s |
-
-## 7 Files
+## 8 Files
 
 | Path | Contents |
 |---|---|
@@ -123,4 +164,6 @@ The table below gives the CPU time of one run of each long bench on one core of 
 | scripts/ | power, logic and flow benches, the gate netlist to SPICE writer and the loop opener |
 | flow/ | OpenROAD flow configuration and constraints of the control |
 | signoff/ | locked limits, configuration and open items |
+| bench/measure/ | measurement scripts that the benches source (ENC, INL, loop margin, worst of a set, settling, code) |
+| tests/ | known-answer tests of the measurement code, with their cases in tests/cases/ |
 | doc/ | design notes and the review table |
