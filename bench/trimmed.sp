@@ -35,7 +35,27 @@ let half = v(vddd)[0] / 2
 let fractional = vector(4)
 let integer = vector(4)
 let index = 0
-foreach start 8.2 16.2 24.2 34.2
+* The forced conversion releases the ramp at about 8.7 us. Where CMP never
+* rose in RESET the control latches CODE = 0 with VALID (an empty
+* conversion), the ramp is not released for it, and the pedestal lies below
+* the reset level, so it has no crossing to read.
+let in_force = (time gt 8.2e-6) * (time lt 10e-6)
+let force_empty = vecmax(v(xch.rrun) * in_force) lt half
+if force_empty
+  meas tran t_valid when v(valid)=$&half rise=1 from=8.2u
+  let t_read = t_valid + 50n
+  let code = 0
+  foreach bit 7 6 5 4 3 2 1 0
+    meas tran bit_now find v(code$bit) at=$&t_read
+    let code = code + 2^$bit * (bit_now gt half)
+  end
+  let integer[0] = code
+  let index = 1
+  set starts = ( 16.2 24.2 34.2 )
+else
+  set starts = ( 8.2 16.2 24.2 34.2 )
+end
+foreach start $starts
   let t_from = $start * 1e-6
   meas tran t_release when v(xch.rrun)=$&half rise=1 from=$&t_from
   meas tran t_cross when v(xch.cmp)=$&half fall=1 from=$&t_release
@@ -59,10 +79,14 @@ let code_1fc = integer[1]
 let code_3fc = integer[2]
 let code_5fc = integer[3]
 let crossing_3fc = fractional[2]
-echo "untrimmed_pedestal = $&untrimmed_pedestal"
+* an empty forced conversion prints its code and no pedestal
+echo "force_empty = $&force_empty"
+if force_empty eq 0
+  echo "untrimmed_pedestal = $&untrimmed_pedestal"
+  echo "pedestal_offset = $&pedestal_offset"
+end
 echo "untrimmed_gain = $&untrimmed_gain"
 echo "gain_offset_pct = $&gain_offset_pct"
-echo "pedestal_offset = $&pedestal_offset"
 echo "crossing_3fc = $&crossing_3fc"
 echo "code_force = $&code_force"
 echo "code_1fc = $&code_1fc"

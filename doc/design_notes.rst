@@ -280,20 +280,38 @@ Runs cut off on a loaded machine
    cores, every channel run passed the default 30 minutes and was stopped
    without a figure. The channel and threshold benches allow 60 minutes.
 
-Operating point of a mismatch sample (open)
+Operating point of a mismatch sample
    The first mismatch sample of the trimmed bench at tt found no operating
-   point (timestep too small in the transient operating point). It is
-   listed with the DC loop of the CSA and shaper.
+   point (timestep too small in the transient operating point). Since the
+   CSA's start-up clamp it converges, and all six samples convert (trimmed
+   bench, tt, whole sign-off run of 2026-12-22).
 
-Untrimmed pedestal beyond the BL range (open)
-   The trimmed bench at tt reads an untrimmed pedestal of 12.2 codes where
-   8 is nominal, and 15.9 and 23.9 codes in the second and third mismatch
-   samples (the others were not run to the end). BL moves the pedestal by
-   only 8 codes down, so the third sample could not be trimmed. The nominal
-   4.2 codes are about what the comparator delay and the holder offset
-   add. The spread between samples has not been traced to its devices yet.
-   In the third sample the 5 fC event was still converting when the run
-   ended, and the run now lasts 41 us.
+Untrimmed pedestal and gain of the mismatch samples (open)
+   Before the start-up clamp the trimmed bench at tt read untrimmed
+   pedestals of 12.2 codes (nominal), 15.9 and 23.9 codes (samples 2 and
+   3). With the clamp in the netlist the samples read other values, and the
+   figures below are the current ones (trimmed bench, tt, 2026-12-22). The
+   pedestals are 11.3, 17.1, 13.0, 17.0 and 13.8 codes in samples 1 to 5,
+   where 8 is nominal. BL moves the pedestal 8 codes down and 7.5 up, so
+   each of these can be brought within 5 to 11. In sample 6 the forced
+   conversion was empty: CMP never rose in RESET and the control latched
+   CODE = 0 with VALID, as it must (DR-19), so its pedestal lies below the
+   reset level by an amount that the bench cannot read. The untrimmed gain
+   is 36.52 codes/fC nominal, and 40.47, 38.34, 36.68, 36.12, 36.33 and
+   33.24 codes/fC in samples 1 to 6. SLOPE moves the ramp current by 9%
+   either way, so sample 1, 12.4% high, can be trimmed only to about
+   37.1 codes/fC, outside 36 within 1.5%. The nominal 4.2 codes of pedestal
+   are about what the comparator delay and the holder offset add. Neither
+   spread has been traced to its devices yet.
+
+Empty forced conversion misread by the trimmed bench
+   The trimmed bench read the pedestal from the first ramp release after
+   8.2 us. In sample 6 the forced conversion was empty and released no
+   ramp, so the bench took the next park's release and printed a pedestal
+   of 348.8 codes and the 1 fC code as the forced code (whole sign-off run
+   of 2026-12-22 at 99b375d). The bench now looks for the forced
+   conversion's release before 10 us. Where there is none it prints
+   force_empty = 1 and the code that the control latched, and no pedestal.
 
 SETTLE shorter than five holder time constants
    The product's SETTLE was 25000 cycles (0.5 ms), while the plan asks for

@@ -27,35 +27,35 @@ The analog blocks run on VDDA (3.0 to 3.6 V) and the control on VDDD (1.08 to 1.
 
 ## 2 Results
 
-The figures below are schematic figures, since no layout is extracted yet. They come from `signoff sim` runs of each bench on 2026-12-22 at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The limit column gives the specification's limit, or the project's own where the specification has none.
+The figures below are schematic figures, since no layout is extracted yet. They come from the whole sign-off run of 2026-12-22 (`.ci/run` on a clean clone of commit 99b375d) at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The limit column gives the specification's limit, or the project's own where the specification has none. Of the 2.53 mW, 0.21 mW is the control as kit cells at transistor level (4.13 pJ a cycle while waiting, 4.33 pJ while counting, weighted by 248 counting cycles of 1000).
 
 | Figure | tt | ss | ff | Bench | Limit |
 |---|---|---|---|---|---|
-| Code of a 6 fC event, 0 and 100 pA, BL = 16, SLOPE = 8 | 231 | 243 | 218 | channel | 194 to 254 |
-| Hit to valid code, 6 fC | 11.01 us | 11.25 us | 10.75 us | channel | 12 us at ss |
+| Code of a 6 fC event, 0 and 100 pA, BL = 16, SLOPE = 8 | 230 | 243 | 218 | channel | 194 to 254 |
+| Hit to valid code, 6 fC | 10.99 us | 11.25 us | 10.75 us | channel | 12 us at ss |
 | Forced conversion, untrimmed pedestal | 13 | 14 | 11 | channel | 8 ± 3 after trim |
-| Idle threshold above the held baseline | 4.02 codes | 4.35 codes | 4.23 codes | channel | |
+| Idle threshold above the held baseline | 4.02 codes | 4.35 codes | 4.24 codes | channel | |
 | 0.08 fC fires, 0.15 fC fires | no, yes | no, yes | no, yes | threshold | no, yes |
-| BUSY falls after a conversion | 0.62 us | | | channel | |
-| ENC, 10 pF, 100 pA, .noise estimate | 285 e | 278 e | 295 e | noise | 250 e rms |
-| Held-peak INL, 0.25 to 6 fC | 0.29% | 0.31% | 0.16% | linearity | 1% |
-| Held gain | 99.7 mV/fC | | | linearity | |
-| Peak time, 0.25 and 6 fC | 0.983, 1.005 us | | | linearity | |
-| Baseline shift 11 us after 6 fC | 0.19 code | 0.13 code | 0.24 code | shaper | 0.5 code |
-| CSA A0 times beta | 203 | 217 | 167 | loop_csa | 100 |
+| BUSY falls after a conversion | 0.62 us | 0.66 us | 0.60 us | channel | |
+| ENC, 10 pF, 100 pA, .noise estimate | 285 e | 279 e | 295 e | noise | 250 e rms |
+| Held-peak INL, 0.25 to 6 fC | 0.28% | 0.30% | 0.17% | linearity | 1% |
+| Held gain | 99.7 mV/fC | 95.0 mV/fC | 105.1 mV/fC | linearity | |
+| Peak time, 0.25 and 6 fC | 0.984, 1.005 us | 1.045, 1.059 us | 0.904, 0.941 us | linearity | |
+| Baseline shift 11 us after 6 fC | 0.19 code | 0.14 code | 0.25 code | shaper | 0.5 code |
+| Holder time constant | 104.7 us | 91.8 us | 111.5 us | shaper | |
+| CSA A0 times beta | 203 | 218 | 167 | loop_csa | 100 |
 | CSA loop phase margin | 90.1 deg | 90.7 deg | 89.2 deg | loop_csa | 60 deg |
 | Shaper loops, least phase margin | 89.0 deg | 89.3 deg | 88.7 deg | loop_shaper | 45 deg |
 | Peak hold loop phase margin | 52.7 deg | 54.6 deg | 50.0 deg | loop_hold | 45 deg |
 | VRST buffer phase margin | 77.9 deg | 78.3 deg | 77.2 deg | loop_ramp | 45 deg |
-| Comparator delay on the ramp | 37.0 to 46.5 ns | 36.1 to 44.8 ns | 37.0 to 46.8 ns | comparator | 40 ns |
+| Comparator delay on the ramp | 37.0 to 46.5 ns | 36.1 to 44.8 ns | 37.0 to 46.8 ns | comparator | 30 to 50 ns (40 ns budget, 20 ns window) |
 | CSA settled after power-up, after a stall | 0.52, 0.49 ms | 0.49, 0.49 ms | 0.56, 0.53 ms | startup | 2 ms |
 | Shaper at its baseline after power-up, after a stall | 9.5, 9.4 ms | 10.7, 10.7 ms | 8.0, 11.2 ms | startup | 20 ms |
-| Holder time constant | 104.7 us | 91.8 us | 111.5 us | shaper | |
 | Power from both supplies and the references | 2.53 mW | | | power | 3 mW |
 
 The ENC misses the specification's 250 e rms, and the stretch goal of 160 e, at every corner, after three recorded attempts. About 40% of the noise power at tt comes from the CSA (the input PMOS and the feedback MOS) and the rest from the shaper's own amplifier and transconductor devices (doc/design_notes.rst). The gain and pedestal after trim, the model's agreement and the mismatch rows need the real-number model and its trim procedure, which are not built yet. Every row not met and every part not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-The trimmed bench, one whole-channel transient with a forced conversion and 1, 3 and 5 fC events back to back at mid-scale trims, reads at tt an untrimmed pedestal of 12.2 codes and an untrimmed gain of 36.55 codes/fC from the comparator's crossing times (codes 49, 123 and 195 at 1, 3 and 5 fC), against 36 codes/fC nominal. Its second and third mismatch samples read pedestals of 15.9 and 23.9 codes, beyond the 8 codes that BL can move down, and its first sample found no operating point (trimmed bench, run of 2026-12-22 before the start-up clamp).
+The trimmed bench, one whole-channel transient with a forced conversion and 1, 3 and 5 fC events back to back at mid-scale trims, reads the untrimmed pedestal and gain from the comparator's crossing times. The untrimmed pedestal is 12.2, 13.8 and 10.9 codes at tt, ss and ff (8 nominal), and the untrimmed gain 36.52, 38.35 and 34.36 codes/fC (36 nominal; codes 49, 123 and 195 at 1, 3 and 5 fC at tt). Over six mismatch samples at tt the pedestal is 11.3 to 17.1 codes in five, and in the sixth the forced conversion is empty (CODE = 0 with VALID, its baseline below the reset level). The gain is 33.24 to 40.47 codes/fC; the 40.47 of sample 1 is 12.4% high, beyond the 9% that SLOPE moves, so that sample cannot be trimmed into the gain row (whole sign-off run of 2026-12-22 for the corners, and `signoff sim` of the trimmed bench at tt after its fix for empty forced conversions for the samples).
 
 After power-up the CSA settles within about 0.6 ms, and the shaper output reaches its baseline within about 11 ms, because the baseline holder's capacitor starts empty. Hold RST_N low, or discard conversions, for 20 ms after the supplies are up.
 
@@ -74,6 +74,8 @@ The project needs `signoff`, its sign-off command, on the PATH, with xschem, ngs
 The known-answer tests (`make check`, `tests/run.py` with its cases in `tests/cases/`) run the benches' shared measurement scripts in `bench/measure/` (ENC, INL, Tian loop margin, worst of a set, settling, code reading) and the power sum on inputs with known answers, and check that a missing or garbled input fails.
 
 ## 4 Run time
+
+A whole run of `.ci/run` on a clean clone of commit 99b375d took 76 minutes of wall time on the 8 cores of this machine on 2026-12-22, with two other whole-channel runs sharing the machine for its first 15 minutes. CI aims at 30 minutes and must stay under 120; the trimmed bench's nominal run and six samples, about 30 CPU minutes each, and the whole-channel benches set its length.
 
 The table below gives the CPU time of one run of each bench at tt on one core of this machine. The short benches were timed with `/usr/bin/time` around `signoff sim <bench> --corner tt_3v3_27c` on 2026-12-22 (user CPU, one ngspice thread; it includes the command's own few tenths of a second). The whole-channel figures come from the whole sign-off runs of 2026-12-22, whose runs shared the machine, so their wall time grows well over 30 minutes when more runs than cores run at once; those benches allow 60 minutes. A bench with mismatch rows runs the nominal case and six samples, each as long as one run.
 
