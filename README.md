@@ -27,7 +27,7 @@ The analog blocks run on VDDA (3.0 to 3.6 V) and the control on VDDD (1.08 to 1.
 
 ## 2 Results
 
-The figures below are schematic figures, since no layout is extracted yet. They come from the whole sign-off run of 2026-12-22 (`.ci/run` on a clean clone of commit 99b375d) at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The limit column gives the specification's limit, or the project's own where the specification has none. Of the 2.53 mW, 0.21 mW is the control as kit cells at transistor level (4.13 pJ a cycle while waiting, 4.33 pJ while counting, weighted by 248 counting cycles of 1000).
+The figures below are schematic figures, since no layout is extracted yet. They come from the whole sign-off run of 2026-12-23 (`.ci/run` on a clean clone of commit e65334c; the run at 99b375d the day before gave the same figures) at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The limit column gives the specification's limit, or the project's own where the specification has none. Of the 2.53 mW, 0.21 mW is the control as kit cells at transistor level (4.13 pJ a cycle while waiting, 4.33 pJ while counting, weighted by 248 counting cycles of 1000).
 
 | Figure | tt | ss | ff | Bench | Limit |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The figures below are schematic figures, since no layout is extracted yet. They 
 
 The ENC misses the specification's 250 e rms, and the stretch goal of 160 e, at every corner, after three recorded attempts. About 40% of the noise power at tt comes from the CSA (the input PMOS and the feedback MOS) and the rest from the shaper's own amplifier and transconductor devices (doc/design_notes.rst). The gain and pedestal after trim, the model's agreement and the mismatch rows need the real-number model and its trim procedure, which are not built yet. Every row not met and every part not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-The trimmed bench, one whole-channel transient with a forced conversion and 1, 3 and 5 fC events back to back at mid-scale trims, reads the untrimmed pedestal and gain from the comparator's crossing times. The untrimmed pedestal is 12.2, 13.8 and 10.9 codes at tt, ss and ff (8 nominal), and the untrimmed gain 36.52, 38.35 and 34.36 codes/fC (36 nominal; codes 49, 123 and 195 at 1, 3 and 5 fC at tt). Over six mismatch samples at tt the pedestal is 11.3 to 17.1 codes in five, and in the sixth the forced conversion is empty (CODE = 0 with VALID, its baseline below the reset level). The gain is 33.24 to 40.47 codes/fC; the 40.47 of sample 1 is 12.4% high, beyond the 9% that SLOPE moves, so that sample cannot be trimmed into the gain row (whole sign-off run of 2026-12-22 for the corners, and `signoff sim` of the trimmed bench at tt after its fix for empty forced conversions for the samples).
+The trimmed bench, one whole-channel transient with a forced conversion and 1, 3 and 5 fC events back to back at mid-scale trims, reads the untrimmed pedestal and gain from the comparator's crossing times. The untrimmed pedestal is 12.2, 13.8 and 10.9 codes at tt, ss and ff (8 nominal), and the untrimmed gain 36.52, 38.35 and 34.36 codes/fC (36 nominal; codes 49, 123 and 195 at 1, 3 and 5 fC at tt). Over six mismatch samples at tt the pedestal is 11.3 to 17.1 codes in five, and in the sixth the forced conversion is empty (CODE = 0 with VALID, its baseline below the reset level). The gain is 33.24 to 40.47 codes/fC; the 40.47 of sample 1 is 12.4% high, beyond the 9% that SLOPE moves, so that sample cannot be trimmed into the gain row (whole sign-off run of 2026-12-23 at e65334c).
 
 After power-up the CSA settles within about 0.6 ms, and the shaper output reaches its baseline within about 11 ms, because the baseline holder's capacitor starts empty. Hold RST_N low, or discard conversions, for 20 ms after the supplies are up.
 
@@ -75,7 +75,7 @@ The known-answer tests (`make check`, `tests/run.py` with its cases in `tests/ca
 
 ## 4 Run time
 
-A whole run of `.ci/run` on a clean clone of commit 99b375d took 76 minutes of wall time on the 8 cores of this machine on 2026-12-22, with two other whole-channel runs sharing the machine for its first 15 minutes. CI aims at 30 minutes and must stay under 120; the trimmed bench's nominal run and six samples, about 30 CPU minutes each, and the whole-channel benches set its length.
+A whole run of `.ci/run` on a clean clone of commit e65334c took 72 minutes of wall time on the 8 cores of this machine on 2026-12-23, of which the sign-off took 68 minutes (4075 s). CI aims at 30 minutes and must stay under 120; the trimmed bench's nominal run and six samples, about 30 CPU minutes each, and the whole-channel benches set its length.
 
 The table below gives the CPU time of one run of each bench at tt on one core of this machine. The short benches were timed with `/usr/bin/time` around `signoff sim <bench> --corner tt_3v3_27c` on 2026-12-22 (user CPU, one ngspice thread; it includes the command's own few tenths of a second). The whole-channel figures come from the whole sign-off runs of 2026-12-22, whose runs shared the machine, so their wall time grows well over 30 minutes when more runs than cores run at once; those benches allow 60 minutes. A bench with mismatch rows runs the nominal case and six samples, each as long as one run.
 
