@@ -309,9 +309,11 @@ Empty forced conversion misread by the trimmed bench
    8.2 us. In sample 6 the forced conversion was empty and released no
    ramp, so the bench took the next park's release and printed a pedestal
    of 348.8 codes and the 1 fC code as the forced code (whole sign-off run
-   of 2026-12-22 at 99b375d). The bench now looks for the forced
-   conversion's release before 10 us. Where there is none it prints
-   force_empty = 1 and the code that the control latched, and no pedestal.
+   of 2026-12-22 at 99b375d). The bench now reads the four codes with the
+   project's code reader (bench/measure/code.ngs), one rise of VALID per
+   conversion, and takes a forced code of 0 as an empty conversion, since a
+   real code is never 0. It then prints force_empty = 1 and no pedestal. A
+   code or a crossing that cannot be read prints an error and no figure.
 
 SETTLE shorter than five holder time constants
    The product's SETTLE was 25000 cycles (0.5 ms), while the plan asks for
