@@ -9,7 +9,7 @@ LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 OPENED    := build/bench/peak_hold_open.spice build/bench/ramp_open.spice
 
-.PHONY: all leaves rtl test signoff pending channel clean
+.PHONY: all leaves rtl test signoff pending channel spread clean
 
 all: leaves rtl
 
@@ -96,6 +96,11 @@ test: check
 # the main job: one 6 fC conversion through the whole channel at typical
 channel: all
 	signoff sim signoff/nyapeakslope.toml channel --corner tt_3v3_27c --out build/signoff/channel_tt
+
+# thirty fixed-seed mismatch samples of the short chain at typical, outside CI
+spread: all
+	signoff sim signoff/nyapeakslope.toml spread --corner tt_3v3_27c --samples 30 \
+	    --out build/signoff/spread
 
 clean:
 	rm -rf build
