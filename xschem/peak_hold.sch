@@ -54,15 +54,15 @@ peak does not couple through the gate onto Ch.} 960 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=nodea}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=nodea}
-C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=srca}
 C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vss}
-T {mirror load} 1160 50 0 0 0.15 0.15 {}
+T {mirror load, small for a fast mirror pole} 1160 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=M8 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=drive}
 C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=nodea}
-C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=srcb}
 C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vss}
-T {mirror load} 1360 50 0 0 0.15 0.15 {}
+T {mirror load, small for a fast mirror pole} 1360 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=mirror}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=drive}
@@ -155,6 +155,18 @@ mirror as the sink fades, so the output device follows the
 sink down without the loop moving and no charge is left on
 Ch. The replica is 10% weak so that the output device ends
 below the sink, an error that the loop can still correct.} 1000 720 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=R2 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 870 0 0 {name=l95 lab=srca}
+C {lab_pin.sym} 1200 930 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/rppd.sym} 1400 900 0 0 {name=R3 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 870 0 0 {name=l97 lab=srcb}
+C {lab_pin.sym} 1400 930 0 0 {name=l98 lab=vss}
+T {100 kOhm degeneration of the load pair} 1160 950 0 0 0.15 0.15 {}
+T {The loads' threshold mismatch reaches the held value scaled by
+their transconductance over the input pair's. Degeneration cuts
+that ratio from 0.9 to about 0.2 without adding capacitance on
+nodea, which larger loads would put on the loop's mirror pole.
+The 0.35 V drop still leaves the pair saturated at 0.55 V in.} 1160 990 0 0 0.15 0.15 {}
 T {============================================================
 peak_hold.sch : track and one-sided peak hold
 ============================================================} 0 -560 0 0 0.3 0.3 {}
