@@ -98,9 +98,11 @@ channel: all
 	signoff sim signoff/nyapeakslope.toml channel --corner tt_3v3_27c --out build/signoff/channel_tt
 
 # thirty fixed-seed mismatch samples of the short chain at typical, outside CI
+# A missed sigma row does not stop the table, and a run without its log fails it.
 spread: all
-	signoff sim signoff/nyapeakslope.toml spread --corner tt_3v3_27c --samples 30 \
+	-signoff sim signoff/nyapeakslope.toml spread --corner tt_3v3_27c --samples 30 \
 	    --out build/signoff/spread
+	python3 scripts/spread_table.py build/signoff/spread/spec/spread
 
 clean:
 	rm -rf build

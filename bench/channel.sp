@@ -6,6 +6,10 @@ whole channel: forced conversion and one 6 fC event at BL = 16, SLOPE = 8
 .include spice/channel_core.spice
 .include spice/channel.spice
 
+* Trap at a tolerance of 1e-3 prints the codes and times that gear at 1e-4
+* prints, at every corner, in about half the time.
+.options method=trap reltol=1e-3
+
 .param ileak   = 1e-10
 .param qevent  = 6e-15
 .param tforce  = 3u

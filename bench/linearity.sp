@@ -17,7 +17,6 @@ vddd    vddd  0 {vddd}
 vss     vss   0 0
 iibias  vdda  ibias  10u
 iishape vdda  ishape 10u
-iramp   vdda  ib_ramp 10u
 
 * ----------------------------------------------------------------------------
 * detector and charges at 2, 16, 30, 44 and 58 us
@@ -47,6 +46,8 @@ xlu     peak_l peak_h peak_hb vdda vddd vss level_up
 vramp   ramp  vss 1.8
 xfe vdda vddd vss in inj ibias ishape peak_h peak_hb ramp cmp vrst_tap ib_ramp
 +   vdda vss vss vss vss front_end
+* ramp's current input: the diode that the ramp cell puts on its bias line
+xramp_load ib_ramp ib_ramp vss vss sg13_hv_nmos w=80u l=16u ng=10
 
 .control
 save v(xfe.held) v(xfe.shaper_out)

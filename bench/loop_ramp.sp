@@ -33,7 +33,7 @@ rrstba  rstbina rstba 1k
 xduta   rampa rsta rstba 0 vdda 0 0 0 vdda vrst_tapa vdda 0 ibra fba vrsta ramp_open
 vproba  vrsta fba dc 0 ac 1
 iproba  0 vrsta dc 0 ac 0
-xcmpa   vdda rampa vdda vdda  sg13_hv_pmos w=4u l=1u ng=1
+xcmpa   vdda rampa vdda vdda  sg13_hv_pmos w=10u l=1u ng=2
 
 * The parked ramp floats at DC, so it is held near VRST for the op.
 rholda    rampa tapa 1g
@@ -56,7 +56,7 @@ rrstbb  rstbinb rstbb 1k
 xdutb   rampb rstb rstbb 0 vdda 0 0 0 vdda vrst_tapb vdda 0 ibrb fbb vrstb ramp_open
 vprobb  vrstb fbb dc 0 ac 1
 iprobb  0 vrstb dc 0 ac 0
-xcmpb   vdda rampb vdda vdda  sg13_hv_pmos w=4u l=1u ng=1
+xcmpb   vdda rampb vdda vdda  sg13_hv_pmos w=10u l=1u ng=2
 
 * ----------------------------------------------------------------------------
 * case c: Cr on, test current into the buffer output
@@ -74,7 +74,7 @@ vrstbc  rstbinc 0 0
 rrstc   rstinc  rstc  1k
 rrstbc  rstbinc rstbc 1k
 xdutc   rampc rstc rstbc 0 vdda 0 0 0 vdda vrst_tapc vdda 0 ibrc  ramp
-xcmpc   vdda rampc vdda vdda  sg13_hv_pmos w=4u l=1u ng=1
+xcmpc   vdda rampc vdda vdda  sg13_hv_pmos w=10u l=1u ng=2
 iinjc     0 xdutc.vrst dc 0 ac 1
 
 * ----------------------------------------------------------------------------

@@ -43,7 +43,8 @@ xlu     peak_l peak_h peak_hb vdda vddd vss level_up
 vramp   ramp  vss 1.6
 xfe vdda vddd vss in inj ibias ishape peak_h peak_hb ramp cmp vrst_tap ib_ramp
 +   vdda vss vss vss vss front_end
-iramp   vdda ib_ramp 10u
+* ramp's current input: the diode that the ramp cell puts on its bias line
+xramp_load ib_ramp ib_ramp vss vss sg13_hv_nmos w=80u l=16u ng=10
 
 .control
 noise v(xfe.held) ihit dec 20 100 1g 1

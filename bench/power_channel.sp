@@ -8,6 +8,10 @@ whole channel power over 20 us with one 6 fC event
 .include @ROOT@/spice/channel_core.spice
 .include @ROOT@/spice/channel.spice
 
+* Trap at a tolerance of 1e-3 prints the codes and times that gear at 1e-4
+* prints, at every corner, in about half the time.
+.options method=trap reltol=1e-3
+
 .param ileak    = 1e-10
 .param qevent   = 6e-15
 .param tevent   = 4u

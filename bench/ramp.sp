@@ -60,7 +60,7 @@ rs3  s3in s3 1k
 * ----------------------------------------------------------------------------
 vramp vdda vdda_ramp 0
 xdut  ramp rst rstb run runb s0 s1 s2 s3 vrst_tap vdda_ramp 0 ib_ramp  ramp
-xcmp  vdda ramp vdda vdda  sg13_hv_pmos w=4u l=1u ng=1
+xcmp  vdda ramp vdda vdda  sg13_hv_pmos w=10u l=1u ng=2
 
 .save v(ramp) v(vbl) v(run) v(xdut.vrst) v(supply) i(vdda) i(vramp)
 .tran 1n 67u 0 10n

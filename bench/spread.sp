@@ -68,14 +68,14 @@ let release[2] = 646
 let fractional = vector(3)
 let armed = vector(3)
 let k = 0
-while k < 3
+while k lt 3
   let t_edge = 5.05e-9 + release[k] * 20e-9
   let t_armed = t_edge - 41e-9
   let t_cross = -1
   meas tran cmp_armed find v(cmp) at=$&t_armed
   let armed[k] = cmp_armed gt half
   meas tran t_cross when v(cmp)=$&half fall=1 from=$&t_edge
-  if t_cross > t_edge
+  if t_cross gt t_edge
     let fractional[k] = (t_cross - t_edge) / 20e-9
   else
     let fractional[k] = -1
@@ -94,7 +94,7 @@ meas tran ramp_b    find v(xcore.ramp) at=16u
 meas tran vrst_v    find v(xcore.ramp) at=12.9u
 
 let force_empty = armed[0] eq 0
-if armed[1] * armed[2] * (fractional[1] > 0) * (fractional[2] > 0) eq 1
+if armed[1] * armed[2] * (fractional[1] gt 0) * (fractional[2] gt 0) eq 1
   let untrimmed_gain = (fractional[2] - fractional[1]) / 4
   let gain_offset_pct = (untrimmed_gain / 36 - 1) * 100
   let held_1fc_mv = (held_1fc - held_base) * 1e3
@@ -103,7 +103,7 @@ if armed[1] * armed[2] * (fractional[1] > 0) * (fractional[2] > 0) eq 1
   let vrst_mv = (vrst_v - vbl_v) * 1e3
   let ramp_mv_per_us = (ramp_b - ramp_a) / 2 * 1e3
   echo "force_empty = $&force_empty"
-  if (force_empty eq 0) * (fractional[0] > 0) eq 1
+  if (force_empty eq 0) * (fractional[0] gt 0) eq 1
     let untrimmed_pedestal = fractional[0]
     echo "untrimmed_pedestal = $&untrimmed_pedestal"
   end

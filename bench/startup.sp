@@ -19,7 +19,6 @@ vddd    vddd    0    pwl(0 0 {tedge} {vddd})
 vss     vss     0    0
 iibias  vdda    ibias   pwl(0 0 {tedge} 10u)
 iishape vdda    ishape  pwl(0 0 {tedge} 10u)
-iramp   vdda    ib_ramp pwl(0 0 {tedge} 10u)
 
 cdet    in      vss  10p
 ileak   vss     in   pwl(0 0 {tedge} {ileak})
@@ -29,6 +28,8 @@ xlu     peak_l  peak_h peak_hb vdda vddd vss level_up
 vramp   ramp    vss  pwl(0 0 {tedge} 1.8)
 xup vdda vddd vss in inj ibias ishape peak_h peak_hb ramp cmp vrst_tap ib_ramp
 +   vdda vss vss vss vss front_end
+* ramp's current input: the diode that the ramp cell puts on its bias line
+xramp_load ib_ramp ib_ramp vss vss sg13_hv_nmos w=80u l=16u ng=10
 
 * ----------------------------------------------------------------------------
 * stalled copy, supplies on from the start
@@ -37,7 +38,6 @@ vdda_stuck    vdda_s   0    {vdd}
 vddd_stuck    vddd_s   0    {vddd}
 iibias_stuck  vdda_s   ibias_s   10u
 iishape_stuck vdda_s   ishape_s  10u
-iramp_stuck   vdda_s   ib_ramp_s 10u
 
 cdet_stuck    in_s     vss  10p
 ileak_stuck   vss      in_s {ileak}
@@ -47,6 +47,7 @@ xlu_stuck     peak_l_s peak_h_s peak_hb_s vdda_s vddd_s vss level_up
 vramp_stuck   ramp_s   vss  1.8
 xstuck vdda_s vddd_s vss in_s inj_s ibias_s ishape_s peak_h_s peak_hb_s ramp_s cmp_s
 +      vrst_tap_s ib_ramp_s vdda_s vss vss vss vss front_end
+xramp_load_s ib_ramp_s ib_ramp_s vss vss sg13_hv_nmos w=80u l=16u ng=10
 
 * The state that a failed operating point left, held only while the
 * operating point is found. Where that hold does not converge (ss) the

@@ -37,8 +37,9 @@ The table below lists each finding with its failing case.
      - channel (threshold_codes); a run over two refreshes under
        review_tests
    * - DR-03
-     - With a peak-hold offset of +14 mV the old REARM waited forever on
-       CMP, and FORCE was never served.
+     - With a peak-hold offset of +14 mV the state that found the idle
+       level after each conversion waited forever on CMP, and FORCE was
+       never served.
      - serious
      - Time-outs everywhere, FORCE latched until served, hits masked while
        FORCE is pending.
@@ -141,8 +142,9 @@ The table below lists each finding with its failing case.
      - shaper (tau_holder_us at every corner, from which SETTLE_CYCLES is
        set); model procedure from BL = 16 under trim
    * - DR-18
-     - FORCE during a 6 fC conversion was served from REARM before the hold
-       had tracked down, reading over 100 codes instead of the pedestal.
+     - FORCE during a 6 fC conversion was served from the state that found
+       the idle level, before the hold had tracked down, reading over 100
+       codes instead of the pedestal.
      - serious
      - FORCE is latched in every state and starts a conversion only from
        IDLE.
@@ -208,3 +210,125 @@ The table below lists each finding with its failing case.
      - The slewing stages must not lose signal while they slew, and the
        balance is checked at every corner.
      - linearity (inl_pct with peak times) at every corner
+   * - DR-27
+     - The feedback MOS carries the leakage at about 8 mV, so the pole-zero
+       copies' cancellation hangs on millivolts, and the untrimmed gain
+       spread 33.2 to 40.5 codes/fC over six samples.
+     - serious
+     - The copies' source level tracks the CSA input by design, and the
+       feedback MOS, its copies and the devices that set their level are
+       sized for matching.
+     - spread (row spread_gain_sigma, six samples in CI, thirty by make
+       spread); trimmed (untrimmed_gain at every corner and sample)
+   * - DR-28
+     - The holder's 1:10 mirrors at 0.35 to 3 nA, the peak hold's load pair
+       and the comparator's input spread the pedestal over 11 to 17 codes,
+       and the reset level put the nominal at 12 to 14 codes.
+     - serious
+     - Every device whose mismatch reaches the baseline or the held value
+       is sized for it, and the reset level centres the nominal at 8 with
+       the comparator delay and holder offset counted.
+     - spread (row spread_pedestal_sigma); trimmed (untrimmed_pedestal at
+       every corner and sample)
+   * - DR-29
+     - The transconductors' 0.4/4 um output devices lead the noise listing
+       and add to the gain spread.
+     - serious
+     - Long output devices with rescaled diodes.
+     - noise at every corner (row enc, open); spread
+   * - DR-30
+     - The shaper barely slews, and no bench compares the held peak with a
+       sample at a fixed delay.
+     - serious
+     - A bench of held peak against a fixed-delay sample, also at lower
+       ISHAPE.
+     - not built yet, under datasheet
+   * - DR-31
+     - The logic bench passed 17 of 27 single-edit copies of the control.
+     - serious
+     - Exact codes and counts, and the missing cases.
+     - not built yet, under logic
+   * - DR-32
+     - A 0.08 to 0.24 fC hit in a refresh search raises the park by 1 to
+       1.5 codes for a whole refresh period.
+     - serious
+     - A robust estimate of the searches.
+     - not built yet, under logic
+   * - DR-33
+     - The power row leaves out the routed clock tree, about 0.27 mW.
+     - serious
+     - The power bench's control run uses the routed netlist.
+     - not built yet, under logic
+   * - DR-34
+     - VALID rises for a hit's code while a FORCE is pending.
+     - moderate
+     - VALID stays low in LATCH while FORCE is pending.
+     - not built yet, under trim
+   * - DR-35
+     - The reset test samples with the clock running, and the bridges
+       drive an unknown as 0 V.
+     - moderate
+     - Reset with the clock stopped, unknowns checked on every edge.
+     - not built yet, under logic
+   * - DR-36
+     - A whole sign-off run took about six CPU hours, past CI's limit on a
+       machine with 2 cores.
+     - serious
+     - The trimmed bench is a chain driven by the control's sequence, and
+       the whole-channel decks use trap at a tolerance of 1e-3.
+     - CPU table in the README, from a whole CI run
+   * - DR-37
+     - The main job runs two cases and shows nothing a user can look at.
+     - minor
+     - One case, a verdict and a waveform plot.
+     - not built yet, under datasheet
+   * - DR-38
+     - The noise and linearity benches forced 10 uA into the ramp's bias
+       output with no ramp to take it.
+     - minor
+     - The benches load that line with the ramp's input diode.
+     - noise, linearity and startup
+   * - DR-39
+     - The flow's slack was read after global routing.
+     - minor
+     - Run to the finish step and read the routed design.
+     - not built yet, under logic
+   * - DR-40
+     - After a 14 fC overload the held node undershoots 335 mV and the park
+       leaves the threshold at 2.66 codes.
+     - serious
+     - Park only once the held node is back, or limit the return.
+     - not built yet, under logic
+   * - DR-41
+     - A 2% SLOPE step with the nominal between codes used up the gain row.
+     - serious
+     - SLOPE's nominal on code 8 and a step of at most 1.6%, with the
+       spread brought down to fit.
+     - ramp (row ramp_slope_step at 1.5%); trimmed (untrimmed gain inside
+       the SLOPE range at every corner and sample); the trim itself under
+       trim
+   * - DR-42
+     - Two equal search counts keep half a code of quantisation, and a
+       median keeps it too.
+     - serious
+     - Mean of the counts near the lower median, half-cycle release.
+     - not built yet, under logic
+   * - DR-43
+     - The trimmed chain had no baseline DAC and cut RUN short.
+     - moderate
+     - The chain holds the DAC with BL and SLOPE through level shifters,
+       every RUN lasts the full count, and integer codes are printed.
+     - trimmed (code_force to code_5fc beside the fractional figures); the
+       model's part under trim
+   * - DR-44
+     - 150 CPU minutes did not hold the runs that the plan asks for.
+     - serious
+     - An allotment per bench summing to 160 minutes within 180, and
+       whole-channel decks twice as fast.
+     - CPU table in the README, from a whole CI run
+   * - DR-45
+     - PEAK stays high through LATCH, so a wait on LATCH's exit expires
+       with the node still held.
+     - moderate
+     - LATCH drops PEAK at once and PARK waits RETURN cycles.
+     - not built yet, under logic

@@ -86,6 +86,13 @@ CASES_TABLE = [
                               "analog_mw": (1.5, None, 1e-4)}),
     ("power_missing", "power", {"fail": ["total_mw", "control_mw"]}),
     ("power_busy", "power", {"fail": ["total_mw", "control_mw"]}),
+    ("spread_known", "spread", {"samples": (3, None, 0), "pedestal_mean": (10.0, None, 1e-4),
+                                "pedestal_sigma": (2.0, None, 1e-4), "gain_mean": (36.0, None, 1e-4),
+                                "gain_sigma_pct": (100 / 36, None, 1e-3), "empty_forced": (0, None, 0)}),
+    ("spread_empty", "spread", {"samples": (3, None, 0), "empty_forced": (1, None, 0),
+                                "pedestal_mean": (10.0, None, 1e-4),
+                                "pedestal_sigma": (math.sqrt(2), None, 1e-4)}),
+    ("spread_missing", "spread", {"fail": ["gain_sigma_pct", "pedestal_sigma"]}),
 ]
 
 
@@ -96,7 +103,8 @@ def run_case(name, kind):
     if kind == "deck":
         command = ["ngspice", "-b", os.path.join(CASES, name + ".sp")]
     else:
-        command = [sys.executable, os.path.join("scripts", "power_sum.py"), os.path.join(CASES, name)]
+        script = {"power": "power_sum.py", "spread": "spread_table.py"}[kind]
+        command = [sys.executable, os.path.join("scripts", script), os.path.join(CASES, name)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():

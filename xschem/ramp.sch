@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {ramp.sch : trimmed Wilkinson ramp with VRST buffer} -400 -800 0 0 0.4 0.4 {}
+T {============================================================
+ramp.sch : trimmed Wilkinson ramp with VRST buffer
+============================================================} -400 -840 0 0 0.3 0.3 {}
 C {opin.sym} -400 -600 0 0 {name=p1 lab=out}
 C {ipin.sym} -400 -560 0 0 {name=p2 lab=rst}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=rstb}
@@ -54,129 +56,129 @@ C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=pr}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=pr}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vdda}
 T {ramp diode 1 uA, 1 um fingers} 1460 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MP3 l=25u w=12u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MP3 l=25.7u w=12u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=vdda}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=pr}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=sum}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vdda}
-T {0.91*I0, 300 um2 for matching} 1760 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MPB00 l=26.3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.88 of the code-8 current, 308 um2 for matching} 1760 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MPB00 l=20.9u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=vdda}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=pr}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=stack00}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=vdda}
-T {six in series make one 1.2% step} 2060 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPB01 l=26.3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {six in series make one 1.5% step} 2060 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPB01 l=20.9u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l33 lab=stack00}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=pr}
 C {lab_pin.sym} 20 230 0 0 {name=l35 lab=stack01}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=MPB02 l=26.3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=MPB02 l=20.9u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l37 lab=stack01}
 C {lab_pin.sym} 280 200 0 0 {name=l38 lab=pr}
 C {lab_pin.sym} 320 230 0 0 {name=l39 lab=stack02}
 C {lab_pin.sym} 320 200 0 0 {name=l40 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=MPB03 l=26.3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=MPB03 l=20.9u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l41 lab=stack02}
 C {lab_pin.sym} 580 200 0 0 {name=l42 lab=pr}
 C {lab_pin.sym} 620 230 0 0 {name=l43 lab=stack03}
 C {lab_pin.sym} 620 200 0 0 {name=l44 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MPB04 l=26.3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MPB04 l=20.9u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l45 lab=stack03}
 C {lab_pin.sym} 880 200 0 0 {name=l46 lab=pr}
 C {lab_pin.sym} 920 230 0 0 {name=l47 lab=stack04}
 C {lab_pin.sym} 920 200 0 0 {name=l48 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MPB05 l=26.3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MPB05 l=20.9u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l49 lab=stack04}
 C {lab_pin.sym} 1180 200 0 0 {name=l50 lab=pr}
 C {lab_pin.sym} 1220 230 0 0 {name=l51 lab=bit0}
 C {lab_pin.sym} 1220 200 0 0 {name=l52 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 200 0 0 {name=MPB10 l=26.3u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 200 0 0 {name=MPB10 l=20.9u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 0 {name=l53 lab=vdda}
 C {lab_pin.sym} 1480 200 0 0 {name=l54 lab=pr}
 C {lab_pin.sym} 1520 230 0 0 {name=l55 lab=stack10}
 C {lab_pin.sym} 1520 200 0 0 {name=l56 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 200 0 0 {name=MPB11 l=26.3u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 200 0 0 {name=MPB11 l=20.9u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l57 lab=stack10}
 C {lab_pin.sym} 1780 200 0 0 {name=l58 lab=pr}
 C {lab_pin.sym} 1820 230 0 0 {name=l59 lab=stack11}
 C {lab_pin.sym} 1820 200 0 0 {name=l60 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 200 0 0 {name=MPB12 l=26.3u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 200 0 0 {name=MPB12 l=20.9u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 0 {name=l61 lab=stack11}
 C {lab_pin.sym} 2080 200 0 0 {name=l62 lab=pr}
 C {lab_pin.sym} 2120 230 0 0 {name=l63 lab=stack12}
 C {lab_pin.sym} 2120 200 0 0 {name=l64 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MPB13 l=26.3u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MPB13 l=20.9u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l65 lab=stack12}
 C {lab_pin.sym} -20 400 0 0 {name=l66 lab=pr}
 C {lab_pin.sym} 20 430 0 0 {name=l67 lab=stack13}
 C {lab_pin.sym} 20 400 0 0 {name=l68 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=MPB14 l=26.3u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=MPB14 l=20.9u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l69 lab=stack13}
 C {lab_pin.sym} 280 400 0 0 {name=l70 lab=pr}
 C {lab_pin.sym} 320 430 0 0 {name=l71 lab=stack14}
 C {lab_pin.sym} 320 400 0 0 {name=l72 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=MPB15 l=26.3u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=MPB15 l=20.9u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l73 lab=stack14}
 C {lab_pin.sym} 580 400 0 0 {name=l74 lab=pr}
 C {lab_pin.sym} 620 430 0 0 {name=l75 lab=bit1}
 C {lab_pin.sym} 620 400 0 0 {name=l76 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 400 0 0 {name=MPB20 l=26.3u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 400 0 0 {name=MPB20 l=20.9u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l77 lab=vdda}
 C {lab_pin.sym} 880 400 0 0 {name=l78 lab=pr}
 C {lab_pin.sym} 920 430 0 0 {name=l79 lab=stack20}
 C {lab_pin.sym} 920 400 0 0 {name=l80 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MPB21 l=26.3u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MPB21 l=20.9u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l81 lab=stack20}
 C {lab_pin.sym} 1180 400 0 0 {name=l82 lab=pr}
 C {lab_pin.sym} 1220 430 0 0 {name=l83 lab=stack21}
 C {lab_pin.sym} 1220 400 0 0 {name=l84 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 400 0 0 {name=MPB22 l=26.3u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 400 0 0 {name=MPB22 l=20.9u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 0 {name=l85 lab=stack21}
 C {lab_pin.sym} 1480 400 0 0 {name=l86 lab=pr}
 C {lab_pin.sym} 1520 430 0 0 {name=l87 lab=stack22}
 C {lab_pin.sym} 1520 400 0 0 {name=l88 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 400 0 0 {name=MPB23 l=26.3u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 400 0 0 {name=MPB23 l=20.9u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l89 lab=stack22}
 C {lab_pin.sym} 1780 400 0 0 {name=l90 lab=pr}
 C {lab_pin.sym} 1820 430 0 0 {name=l91 lab=stack23}
 C {lab_pin.sym} 1820 400 0 0 {name=l92 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=MPB24 l=26.3u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=MPB24 l=20.9u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 0 {name=l93 lab=stack23}
 C {lab_pin.sym} 2080 400 0 0 {name=l94 lab=pr}
 C {lab_pin.sym} 2120 430 0 0 {name=l95 lab=stack24}
 C {lab_pin.sym} 2120 400 0 0 {name=l96 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPB25 l=26.3u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPB25 l=20.9u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l97 lab=stack24}
 C {lab_pin.sym} -20 600 0 0 {name=l98 lab=pr}
 C {lab_pin.sym} 20 630 0 0 {name=l99 lab=bit2}
 C {lab_pin.sym} 20 600 0 0 {name=l100 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MPB30 l=26.3u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MPB30 l=20.9u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l101 lab=vdda}
 C {lab_pin.sym} 280 600 0 0 {name=l102 lab=pr}
 C {lab_pin.sym} 320 630 0 0 {name=l103 lab=stack30}
 C {lab_pin.sym} 320 600 0 0 {name=l104 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MPB31 l=26.3u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MPB31 l=20.9u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l105 lab=stack30}
 C {lab_pin.sym} 580 600 0 0 {name=l106 lab=pr}
 C {lab_pin.sym} 620 630 0 0 {name=l107 lab=stack31}
 C {lab_pin.sym} 620 600 0 0 {name=l108 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=MPB32 l=26.3u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=MPB32 l=20.9u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l109 lab=stack31}
 C {lab_pin.sym} 880 600 0 0 {name=l110 lab=pr}
 C {lab_pin.sym} 920 630 0 0 {name=l111 lab=stack32}
 C {lab_pin.sym} 920 600 0 0 {name=l112 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MPB33 l=26.3u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MPB33 l=20.9u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l113 lab=stack32}
 C {lab_pin.sym} 1180 600 0 0 {name=l114 lab=pr}
 C {lab_pin.sym} 1220 630 0 0 {name=l115 lab=stack33}
 C {lab_pin.sym} 1220 600 0 0 {name=l116 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 600 0 0 {name=MPB34 l=26.3u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 600 0 0 {name=MPB34 l=20.9u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l117 lab=stack33}
 C {lab_pin.sym} 1480 600 0 0 {name=l118 lab=pr}
 C {lab_pin.sym} 1520 630 0 0 {name=l119 lab=stack34}
 C {lab_pin.sym} 1520 600 0 0 {name=l120 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 600 0 0 {name=MPB35 l=26.3u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 600 0 0 {name=MPB35 l=20.9u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l121 lab=stack34}
 C {lab_pin.sym} 1780 600 0 0 {name=l122 lab=pr}
 C {lab_pin.sym} 1820 630 0 0 {name=l123 lab=bit3}
@@ -313,7 +315,7 @@ C {lab_pin.sym} 2120 1170 0 0 {name=l217 lab=tail}
 C {lab_pin.sym} 2080 1200 0 0 {name=l218 lab=vrst}
 C {lab_pin.sym} 2120 1230 0 0 {name=l219 lab=vrst}
 C {lab_pin.sym} 2120 1200 0 0 {name=l220 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MP6 l=25u w=12u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MP6 l=25.7u w=12u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l221 lab=vdda}
 C {lab_pin.sym} -20 1400 0 0 {name=l222 lab=pr}
 C {lab_pin.sym} 20 1430 0 0 {name=l223 lab=mir}

@@ -119,7 +119,7 @@ The macro has the pins below. Logic pins swing between VSS and VDDD, and analog 
 | RST_N | in | VDDD | reset, asserted asynchronously, released synchronously |
 | FORCE | in | VDDD | forced conversion, latched until served |
 | BL[4:0] | in | VDDD | baseline DAC code, 16 is no shift, half a code a step |
-| SLOPE[3:0] | in | VDDD | ramp slope trim, 1.2% a step, 7.5 is nominal |
+| SLOPE[3:0] | in | VDDD | ramp slope trim, 1.5% a step, 8 is nominal |
 | CODE[7:0] | out | VDDD | converted code, stable while VALID is high, 0 for an empty conversion |
 | VALID | out | VDDD | high from the code latch until the next hit or FORCE |
 | BUSY | out | VDDD | high from a hit until idle, while FORCE is pending and during every settle and search |
@@ -150,10 +150,12 @@ The parameters are set as below in the product and in the transistor benches, wh
 | SETTLE_CYCLES | 30000 (0.6 ms, five holder time constants at ff and some margin) | 0 |
 | REFRESH_CYCLES | 50000 (1 ms) | 2000 (40 us) |
 | SPREAD, OFFSET | 8, 3 | 8, 3 |
+| RESET_TIMEOUT, SEARCH_TIMEOUT | 64, 64 | 64, 64 |
+| ARM_CYCLES | 4 | 4 |
 
 ## 7 Trim
 
-BL moves the baseline holder's target by half a code a step, and SLOPE sets the ramp current to 1 + (SLOPE - 7.5) x 1.2% of nominal. The pedestal is found with forced conversions by a binary search of BL, in which a code of 0 counts as below target, and SLOPE is chosen from 1 fC and 5 fC injections so that (C5 - C1)/4 is closest to 36. Every step waits for VALID with a time-out and one retry. The procedure on the real-number model is not built yet.
+BL moves the baseline holder's target by half a code a step, and SLOPE sets the ramp current to 1 + (SLOPE - 8) x 1.5% of nominal, which covers -12% to +10.5%. The step is bounded by the gain row: half a step at the lowest setting, with the step's DNL and the model's gain error, must stay inside 1.5%. The pedestal is found with forced conversions by a binary search of BL, in which a code of 0 counts as below target, and SLOPE is chosen from 1 fC and 5 fC injections so that (C5 - C1)/4 is closest to 36. Every step waits for VALID with a time-out and one retry. The procedure on the real-number model is not built yet.
 
 ## 8 Files
 
