@@ -211,6 +211,25 @@ Capture error after the fix
    the falling tail onto Ch. The input pair's bodies moved from the tail to
    VDDA, and the error is -1.5 to -2.6 mV.
 
+Load pair offset on the held value
+   The load pair M7/M8 (2/1 um) had 0.9 of the input pair's
+   transconductance, so its mismatch reached the held value almost whole:
+   about 2.4 codes of pedestal sigma from the peak hold (a 1 mV gate step
+   on one device at a time at tt, scaled by the kit's matching). Larger
+   loads would have loaded the node that sets the loop's mirror pole.
+   Each load now has about 100 kOhm of rppd degeneration, which cuts its
+   transconductance to 0.18 of the pair's and adds no capacitance there.
+   The peak hold's share is 0.86 code, now led by its input pair, whose
+   gate area cannot grow without the loop's margin (hold and loop_hold
+   benches, tt).
+
+Degeneration moved the track offset
+   With the loads degenerated and the gain device M9 not, the track offset
+   rose from 0.5 to 1.9 mV at tt (2.2 mV at ff), which the loop gain
+   divides but does not remove. It is inside the 5 mV row, and the
+   pedestal's centring counts it. The loop's margin fell from 50.0 to
+   47.0 deg at ff.
+
 Comparator
 ----------
 
@@ -218,6 +237,26 @@ Slow at the top of the input range
    The first-stage output saturated near the tail at a 1.65 V input and had
    to swing back, 14 ns slower than at the bottom. An NMOS clamp cut the
    difference to about 9 ns.
+
+Offset of the mirror load
+   The first stage's NMOS mirror load (2/1 um) ran at 0.9 of the input
+   pair's transconductance, and the comparator's input offset sigma was
+   6.6 mV (2.4 codes of pedestal sigma, a 1 mV gate step on one device at
+   a time at tt, scaled by the kit's matching). Larger loads or a larger
+   pair slowed the delay past 50 ns, and a larger pair also loads the peak
+   hold's loop. The first stage now has 110 kOhm rppd loads, with a gain
+   of about 5, and a second pair with a long mirror follows it, so the
+   second stage's offset is divided by the first stage's gain. The input
+   pair is unchanged. The offset sigma is 2.2 mV (0.78 code), and a DC
+   deck of 40 comparators on the kit's mismatch models gives 1.7 mV. The
+   delay no longer depends on the input level (comparator bench).
+
+Too fast with a full second stage
+   With a 10 uA second tail the delay was 14 to 18 ns, under the 30 ns
+   floor, because the first stage's gain builds up the ramp's overdrive
+   five times faster. A 1.3 uA second tail gives 36.7 to 41.5 ns over the
+   corners, and the comparator draws 27 uA at VDDA instead of 37 uA
+   (comparator bench).
 
 Level shifter
 -------------
