@@ -355,40 +355,40 @@ C {lab_pin.sym} 2100 2230 0 0 {name=l407 lab=out}
 C {lab_pin.sym} 2100 2200 0 0 {name=l408 lab=vdda}
 T {cascode, the source's drain no longer follows out} 2040 2250 0 0 0 0.2 0.2 {}
 T {baseline trim} 0 2350 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2460 0 0 {name=T1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2460 0 0 {name=T1 l=16u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l239 lab=bladj}
 C {lab_pin.sym} -20 2460 0 0 {name=l240 lab=bladj}
 C {lab_pin.sym} 20 2490 0 0 {name=l241 lab=vss}
 C {lab_pin.sym} 20 2460 0 0 {name=l242 lab=vss}
-T {trim diode, sits near 0.75 V} -40 2510 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 2460 0 0 {name=T2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {trim diode, 128 um2 and W/L 1/2 so that the copies match to 0.2 mV} -40 2510 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 2460 0 0 {name=T2 l=16u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 2430 0 0 {name=l243 lab=s}
 C {lab_pin.sym} 240 2460 0 0 {name=l244 lab=bladj}
 C {lab_pin.sym} 280 2490 0 0 {name=l245 lab=vss}
 C {lab_pin.sym} 280 2460 0 0 {name=l246 lab=vss}
-T {copy pulls the trim current through Ra} 220 2510 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 2460 0 0 {name=T3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {copy pulls the trim current through Ra, sized as T1} 220 2510 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 2460 0 0 {name=T3 l=8u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 2490 0 0 {name=l247 lab=bladj}
 C {lab_pin.sym} 500 2460 0 0 {name=l248 lab=vbp}
 C {lab_pin.sym} 540 2430 0 0 {name=l249 lab=vdda}
 C {lab_pin.sym} 540 2460 0 0 {name=l250 lab=vdda}
-T {1 uA keeps the diode on for -800 nA} 480 2510 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 2460 0 0 {name=T4 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1 uA keeps the diode on for -800 nA, 128 um2} 480 2510 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 2460 0 0 {name=T4 l=8u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 2490 0 0 {name=l251 lab=s}
 C {lab_pin.sym} 760 2460 0 0 {name=l252 lab=vbp}
 C {lab_pin.sym} 800 2430 0 0 {name=l253 lab=vdda}
 C {lab_pin.sym} 800 2460 0 0 {name=l254 lab=vdda}
-T {1 uA cancels the standing current} 740 2510 0 0 0 0.2 0.2 {}
+T {1 uA cancels the standing current, matched to T3} 740 2510 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 2460 0 0 {name=RA w=0.5e-6 l=54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 2430 0 0 {name=l255 lab=s}
 C {lab_pin.sym} 1040 2490 0 0 {name=l256 lab=out}
 T {28k, 1.4 mV per 50 nA} 1000 2510 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2460 0 0 {name=T5 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2460 0 0 {name=T5 l=16u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 2430 0 0 {name=l257 lab=tn}
 C {lab_pin.sym} 1280 2460 0 0 {name=l258 lab=bladj}
 C {lab_pin.sym} 1320 2490 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 1320 2460 0 0 {name=l260 lab=vss}
-T {second copy of the trim current} 1260 2510 0 0 0 0.2 0.2 {}
+T {second copy of the trim current, sized as T1} 1260 2510 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2460 0 0 {name=T6 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 2490 0 0 {name=l261 lab=tn}
 C {lab_pin.sym} 1540 2460 0 0 {name=l262 lab=tn}
@@ -438,12 +438,12 @@ C {lab_pin.sym} 240 2980 0 0 {name=l278 lab=hbp}
 C {lab_pin.sym} 280 2950 0 0 {name=l279 lab=vdda}
 C {lab_pin.sym} 280 2980 0 0 {name=l280 lab=vdda}
 T {holder tail bias} 220 3030 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 2980 0 0 {name=H1 l=5u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 2980 0 0 {name=H1 l=5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 3010 0 0 {name=l281 lab=ht}
 C {lab_pin.sym} 500 2980 0 0 {name=l282 lab=hbp}
 C {lab_pin.sym} 540 2950 0 0 {name=l283 lab=vdda}
 C {lab_pin.sym} 540 2980 0 0 {name=l284 lab=vdda}
-T {about 50 nA tail} 480 3030 0 0 0 0.2 0.2 {}
+T {about 50 nA tail, sets the 100 us time constant} 480 3030 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 2980 0 0 {name=H2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 3010 0 0 {name=l285 lab=hs}
 C {lab_pin.sym} 760 2980 0 0 {name=l286 lab=peak}
@@ -456,79 +456,173 @@ C {lab_pin.sym} 1020 2980 0 0 {name=l290 lab=peakb}
 C {lab_pin.sym} 1060 2950 0 0 {name=l291 lab=ht}
 C {lab_pin.sym} 1060 2980 0 0 {name=l292 lab=vdda}
 T {dumps the tail while frozen, so no charge builds up on ht} 1000 3030 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 2980 0 0 {name=H3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 2980 0 0 {name=H3 l=10u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 3010 0 0 {name=l293 lab=h1}
 C {lab_pin.sym} 1280 2980 0 0 {name=l294 lab=s}
 C {lab_pin.sym} 1320 2950 0 0 {name=l295 lab=hs}
 C {lab_pin.sym} 1320 2980 0 0 {name=l296 lab=vdda}
-T {input pair} 1260 3030 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2980 0 0 {name=H4 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input pair, 200 um2 each for 0.3 mV} 1260 3030 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2980 0 0 {name=H4 l=10u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 3010 0 0 {name=l297 lab=h2}
 C {lab_pin.sym} 1540 2980 0 0 {name=l298 lab=vbl}
 C {lab_pin.sym} 1580 2950 0 0 {name=l299 lab=hs}
 C {lab_pin.sym} 1580 2980 0 0 {name=l300 lab=vdda}
-T {VBL side, gate only} 1520 3030 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3240 0 0 {name=H5 l=2u w=10u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {VBL side, gate only, matched to H3} 1520 3030 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3240 0 0 {name=H5 l=25u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3210 0 0 {name=l301 lab=h1}
 C {lab_pin.sym} -20 3240 0 0 {name=l302 lab=h1}
 C {lab_pin.sym} 20 3270 0 0 {name=l303 lab=vss}
 C {lab_pin.sym} 20 3240 0 0 {name=l304 lab=vss}
-T {diode, 1 um fingers} -40 3290 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 3240 0 0 {name=H6 l=2u w=10u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode, 250 um2 for 0.4 mV} -40 3290 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 3240 0 0 {name=H6 l=25u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3210 0 0 {name=l305 lab=h2}
 C {lab_pin.sym} 240 3240 0 0 {name=l306 lab=h2}
 C {lab_pin.sym} 280 3270 0 0 {name=l307 lab=vss}
 C {lab_pin.sym} 280 3240 0 0 {name=l308 lab=vss}
-T {diode, 1 um fingers} 220 3290 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 3240 0 0 {name=H7 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode, 250 um2 for 0.4 mV} 220 3290 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 3240 0 0 {name=H7 l=25u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3210 0 0 {name=l309 lab=h1p}
 C {lab_pin.sym} 500 3240 0 0 {name=l310 lab=h1}
 C {lab_pin.sym} 540 3270 0 0 {name=l311 lab=vss}
 C {lab_pin.sym} 540 3240 0 0 {name=l312 lab=vss}
-T {1/10} 480 3290 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 3240 0 0 {name=H8 l=2u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1:1, equal to H5} 480 3290 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 3240 0 0 {name=H8 l=20u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 3270 0 0 {name=l313 lab=h1p}
 C {lab_pin.sym} 760 3240 0 0 {name=l314 lab=h1p}
 C {lab_pin.sym} 800 3210 0 0 {name=l315 lab=vdda}
 C {lab_pin.sym} 800 3240 0 0 {name=l316 lab=vdda}
-T {diode} 740 3290 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 3240 0 0 {name=H9 l=2u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode, 200 um2 for 0.3 mV} 740 3290 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 3240 0 0 {name=H9 l=20u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 3270 0 0 {name=l317 lab=h1n}
 C {lab_pin.sym} 1020 3240 0 0 {name=l318 lab=h1p}
 C {lab_pin.sym} 1060 3210 0 0 {name=l319 lab=vdda}
 C {lab_pin.sym} 1060 3240 0 0 {name=l320 lab=vdda}
-T {1:1} 1000 3290 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 3240 0 0 {name=H10 l=2u w=10u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1:1, equal to H8} 1000 3290 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 3240 0 0 {name=H10 l=12u w=20u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 3210 0 0 {name=l321 lab=h1n}
 C {lab_pin.sym} 1280 3240 0 0 {name=l322 lab=h1n}
 C {lab_pin.sym} 1320 3270 0 0 {name=l323 lab=vss}
 C {lab_pin.sym} 1320 3240 0 0 {name=l324 lab=vss}
-T {diode} 1260 3290 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 3240 0 0 {name=H11 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode, ten 2/12 um units in parallel} 1260 3290 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 3240 0 0 {name=H11 l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 3210 0 0 {name=l325 lab=vh}
 C {lab_pin.sym} 1540 3240 0 0 {name=l326 lab=h1n}
-C {lab_pin.sym} 1580 3270 0 0 {name=l327 lab=vss}
+C {lab_pin.sym} 1580 3270 0 0 {name=l327 lab=hn1}
 C {lab_pin.sym} 1580 3240 0 0 {name=l328 lab=vss}
-T {sinks 1/100} 1520 3290 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3500 0 0 {name=H12 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sinks 1/100, top unit of ten in series} 1520 3290 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3500 0 0 {name=H12 l=25u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3470 0 0 {name=l329 lab=h2p}
 C {lab_pin.sym} -20 3500 0 0 {name=l330 lab=h2}
 C {lab_pin.sym} 20 3530 0 0 {name=l331 lab=vss}
 C {lab_pin.sym} 20 3500 0 0 {name=l332 lab=vss}
-T {1/10} -40 3550 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 3500 0 0 {name=H13 l=2u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1:1, equal to H6} -40 3550 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 3500 0 0 {name=H13 l=10u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 3530 0 0 {name=l333 lab=h2p}
 C {lab_pin.sym} 240 3500 0 0 {name=l334 lab=h2p}
 C {lab_pin.sym} 280 3470 0 0 {name=l335 lab=vdda}
 C {lab_pin.sym} 280 3500 0 0 {name=l336 lab=vdda}
-T {diode} 220 3550 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 3500 0 0 {name=H14 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode, ten 2/10 um units in parallel} 220 3550 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 3500 0 0 {name=H14 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 3530 0 0 {name=l337 lab=vh}
 C {lab_pin.sym} 500 3500 0 0 {name=l338 lab=h2p}
-C {lab_pin.sym} 540 3470 0 0 {name=l339 lab=vdda}
+C {lab_pin.sym} 540 3470 0 0 {name=l339 lab=hp1}
 C {lab_pin.sym} 540 3500 0 0 {name=l340 lab=vdda}
-T {sources 1/100} 480 3550 0 0 0 0.2 0.2 {}
+T {sources 1/100, bottom unit of ten in series} 480 3550 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 3500 0 0 {name=CH model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 3470 0 0 {name=l341 lab=vh}
 C {lab_pin.sym} 780 3530 0 0 {name=l342 lab=vss}
 T {4 pF, about 100 us with gm/100} 740 3550 0 0 0 0.2 0.2 {}
+T {holder output stacks} 0 3650 0 0 0 0.3 0.3 {}
+T {A stack of ten units copies 1/100 of ten in parallel with the same geometry, so the ratio holds in weak inversion.} 0 3690 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3800 0 0 {name=H16 l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3770 0 0 {name=l343 lab=hn1}
+C {lab_pin.sym} -20 3800 0 0 {name=l344 lab=h1n}
+C {lab_pin.sym} 20 3830 0 0 {name=l345 lab=hn2}
+C {lab_pin.sym} 20 3800 0 0 {name=l346 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 3800 0 0 {name=H17 l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3770 0 0 {name=l347 lab=hn2}
+C {lab_pin.sym} 240 3800 0 0 {name=l348 lab=h1n}
+C {lab_pin.sym} 280 3830 0 0 {name=l349 lab=hn3}
+C {lab_pin.sym} 280 3800 0 0 {name=l350 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 3800 0 0 {name=H18 l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3770 0 0 {name=l351 lab=hn3}
+C {lab_pin.sym} 500 3800 0 0 {name=l352 lab=h1n}
+C {lab_pin.sym} 540 3830 0 0 {name=l353 lab=hn4}
+C {lab_pin.sym} 540 3800 0 0 {name=l354 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 3800 0 0 {name=H19 l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 3770 0 0 {name=l355 lab=hn4}
+C {lab_pin.sym} 760 3800 0 0 {name=l356 lab=h1n}
+C {lab_pin.sym} 800 3830 0 0 {name=l357 lab=hn5}
+C {lab_pin.sym} 800 3800 0 0 {name=l358 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3800 0 0 {name=H20 l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3770 0 0 {name=l359 lab=hn5}
+C {lab_pin.sym} 1020 3800 0 0 {name=l360 lab=h1n}
+C {lab_pin.sym} 1060 3830 0 0 {name=l361 lab=hn6}
+C {lab_pin.sym} 1060 3800 0 0 {name=l362 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 3800 0 0 {name=H21 l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3770 0 0 {name=l363 lab=hn6}
+C {lab_pin.sym} 1280 3800 0 0 {name=l364 lab=h1n}
+C {lab_pin.sym} 1320 3830 0 0 {name=l365 lab=hn7}
+C {lab_pin.sym} 1320 3800 0 0 {name=l366 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 3800 0 0 {name=H22 l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3770 0 0 {name=l367 lab=hn7}
+C {lab_pin.sym} 1540 3800 0 0 {name=l368 lab=h1n}
+C {lab_pin.sym} 1580 3830 0 0 {name=l369 lab=hn8}
+C {lab_pin.sym} 1580 3800 0 0 {name=l370 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 3800 0 0 {name=H23 l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 3770 0 0 {name=l371 lab=hn8}
+C {lab_pin.sym} 1800 3800 0 0 {name=l372 lab=h1n}
+C {lab_pin.sym} 1840 3830 0 0 {name=l373 lab=hn9}
+C {lab_pin.sym} 1840 3800 0 0 {name=l374 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 3800 0 0 {name=H24 l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 3770 0 0 {name=l375 lab=hn9}
+C {lab_pin.sym} 2060 3800 0 0 {name=l376 lab=h1n}
+C {lab_pin.sym} 2100 3830 0 0 {name=l377 lab=vss}
+C {lab_pin.sym} 2100 3800 0 0 {name=l378 lab=vss}
+T {sink units under H11} 0 3850 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4060 0 0 {name=H25 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4090 0 0 {name=l379 lab=hp1}
+C {lab_pin.sym} -20 4060 0 0 {name=l380 lab=h2p}
+C {lab_pin.sym} 20 4030 0 0 {name=l381 lab=hp2}
+C {lab_pin.sym} 20 4060 0 0 {name=l382 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 4060 0 0 {name=H26 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 4090 0 0 {name=l383 lab=hp2}
+C {lab_pin.sym} 240 4060 0 0 {name=l384 lab=h2p}
+C {lab_pin.sym} 280 4030 0 0 {name=l385 lab=hp3}
+C {lab_pin.sym} 280 4060 0 0 {name=l386 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 4060 0 0 {name=H27 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 4090 0 0 {name=l387 lab=hp3}
+C {lab_pin.sym} 500 4060 0 0 {name=l388 lab=h2p}
+C {lab_pin.sym} 540 4030 0 0 {name=l389 lab=hp4}
+C {lab_pin.sym} 540 4060 0 0 {name=l390 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 4060 0 0 {name=H28 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 4090 0 0 {name=l391 lab=hp4}
+C {lab_pin.sym} 760 4060 0 0 {name=l392 lab=h2p}
+C {lab_pin.sym} 800 4030 0 0 {name=l393 lab=hp5}
+C {lab_pin.sym} 800 4060 0 0 {name=l394 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 4060 0 0 {name=H29 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 4090 0 0 {name=l395 lab=hp5}
+C {lab_pin.sym} 1020 4060 0 0 {name=l396 lab=h2p}
+C {lab_pin.sym} 1060 4030 0 0 {name=l397 lab=hp6}
+C {lab_pin.sym} 1060 4060 0 0 {name=l398 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 4060 0 0 {name=H30 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 4090 0 0 {name=l399 lab=hp6}
+C {lab_pin.sym} 1280 4060 0 0 {name=l400 lab=h2p}
+C {lab_pin.sym} 1320 4030 0 0 {name=l401 lab=hp7}
+C {lab_pin.sym} 1320 4060 0 0 {name=l402 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 4060 0 0 {name=H31 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 4090 0 0 {name=l403 lab=hp7}
+C {lab_pin.sym} 1540 4060 0 0 {name=l404 lab=h2p}
+C {lab_pin.sym} 1580 4030 0 0 {name=l405 lab=hp8}
+C {lab_pin.sym} 1580 4060 0 0 {name=l406 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 4060 0 0 {name=H32 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 4090 0 0 {name=l407 lab=hp8}
+C {lab_pin.sym} 1800 4060 0 0 {name=l408 lab=h2p}
+C {lab_pin.sym} 1840 4030 0 0 {name=l409 lab=hp9}
+C {lab_pin.sym} 1840 4060 0 0 {name=l410 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 4060 0 0 {name=H33 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 4090 0 0 {name=l411 lab=hp9}
+C {lab_pin.sym} 2060 4060 0 0 {name=l412 lab=h2p}
+C {lab_pin.sym} 2100 4030 0 0 {name=l413 lab=vdda}
+C {lab_pin.sym} 2100 4060 0 0 {name=l414 lab=vdda}
+T {source units over H14} 0 4110 0 0 0 0.2 0.2 {}
