@@ -461,13 +461,13 @@ C {lab_pin.sym} 1320 3010 0 0 {name=l293 lab=h1}
 C {lab_pin.sym} 1280 2980 0 0 {name=l294 lab=s}
 C {lab_pin.sym} 1320 2950 0 0 {name=l295 lab=hs}
 C {lab_pin.sym} 1320 2980 0 0 {name=l296 lab=vdda}
-T {input pair, 4/10 um fingers, 5 against 4 on H4 so that the baseline sits a PTAT 9 mV above VBL} 1260 3030 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2980 0 0 {name=H4 l=10u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input pair, 200 um2 each for 0.3 mV} 1260 3030 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2980 0 0 {name=H4 l=10u w=20u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 3010 0 0 {name=l297 lab=h2}
 C {lab_pin.sym} 1540 2980 0 0 {name=l298 lab=vbl}
 C {lab_pin.sym} 1580 2950 0 0 {name=l299 lab=hs}
 C {lab_pin.sym} 1580 2980 0 0 {name=l300 lab=vdda}
-T {VBL side, gate only, 4 fingers as in H3} 1520 3030 0 0 0 0.2 0.2 {}
+T {VBL side, gate only, matched to H3} 1520 3030 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3240 0 0 {name=H5 l=25u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3210 0 0 {name=l301 lab=h1}
 C {lab_pin.sym} -20 3240 0 0 {name=l302 lab=h1}
