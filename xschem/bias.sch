@@ -69,14 +69,14 @@ C {lab_pin.sym} 320 170 0 0 {name=l37 lab=vdda}
 C {lab_pin.sym} 280 200 0 0 {name=l38 lab=pg}
 C {lab_pin.sym} 320 230 0 0 {name=l39 lab=vbl}
 C {lab_pin.sym} 320 200 0 0 {name=l40 lab=vdda}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R1 w=1e-6 l=5.06e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R1 w=4e-6 l=6.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l41 lab=vbl}
-C {lab_pin.sym} 600 230 0 0 {name=l42 lab=vrst_tap}
-T {unit 2.2 kOhm, 1 um by 8.24 um} 560 250 0 0 0.15 0.15 {}
-T {pedestal knob: R1 sets VBL - VRST, 2.6 mV per um of length} 560 280 0 0 0.15 0.15 {}
+C {lab_pin.sym} 600 230 0 0 {name=l42 lab=ltap}
+T {unit 2.2 kOhm, 1 um by 8.24 um, R1 4 um wide} 560 250 0 0 0.15 0.15 {}
+T {pedestal knob: R1 sets the resistive part of VBL - VRST, 0.56 mV per um of length} 560 280 0 0 0.15 0.15 {}
 T {R1 and R2 make two units, so VBL stays at 32 units} 860 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R2 w=1e-6 l=11.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 170 0 0 {name=l43 lab=vrst_tap}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R2 w=1e-6 l=15.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 170 0 0 {name=l43 lab=ltap}
 C {lab_pin.sym} 900 230 0 0 {name=l44 lab=lad2}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R3 w=1e-6 l=8.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l45 lab=lad2}
@@ -198,3 +198,33 @@ C {lab_pin.sym} 300 1230 0 0 {name=l120 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=l121 lab=ib_dac}
 C {lab_pin.sym} 600 1230 0 0 {name=l122 lab=vss}
+T {PTAT step below the ladder tap} 0 1400 0 0 0.15 0.15 {}
+T {VRST = tap - n UT ln(5/4), so the gap in codes holds over corners where a resistive gap scales with R C} 0 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1550 0 0 {name=MP8 l=16u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1580 0 0 {name=l123 lab=vsh}
+C {lab_pin.sym} -20 1550 0 0 {name=l124 lab=pg}
+C {lab_pin.sym} 20 1520 0 0 {name=l125 lab=vdda}
+C {lab_pin.sym} 20 1550 0 0 {name=l126 lab=vdda}
+T {two fingers of the copies, 2.5 uA} -40 1600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1550 0 0 {name=MP9 l=2u w=250u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1580 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 280 1550 0 0 {name=l128 lab=ltap}
+C {lab_pin.sym} 320 1520 0 0 {name=l129 lab=vsh}
+C {lab_pin.sym} 320 1550 0 0 {name=l130 lab=vsh}
+T {5 fingers of 50/2 um, weak inversion at 1.25 uA} 260 1600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1550 0 0 {name=MP10 l=2u w=200u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1580 0 0 {name=l131 lab=vrst_tap}
+C {lab_pin.sym} 580 1550 0 0 {name=l132 lab=vrst_tap}
+C {lab_pin.sym} 620 1520 0 0 {name=l133 lab=vsh}
+C {lab_pin.sym} 620 1550 0 0 {name=l134 lab=vsh}
+T {4 of the same fingers, drops n UT ln(5/4) more} 560 1600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1550 0 0 {name=MN2 l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1520 0 0 {name=l135 lab=vrst_tap}
+C {lab_pin.sym} 880 1550 0 0 {name=l136 lab=iref}
+C {lab_pin.sym} 920 1580 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} 920 1550 0 0 {name=l138 lab=vss}
+T {one finger of the IBIAS diode, 1.25 uA} 860 1600 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1550 0 0 {name=C10 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1520 0 0 {name=l139 lab=vrst_tap}
+C {lab_pin.sym} 1200 1580 0 0 {name=l140 lab=vss}
+T {1 pF holds VRST's input against reset kicks} 1160 1600 0 0 0.15 0.15 {}
