@@ -105,6 +105,30 @@ Holder offset
    mirrors now use equal lengths and matched fingers, and the offset is
    about 4 mV.
 
+Holder mirrors' mismatch
+   The holder's output currents came from two 1:10 steps through 2 um2
+   devices at 0.35 to 3 nA, and each of the four small devices moved the
+   baseline by 5.2 mV of sigma (a 1 mV gate step on one device at a time
+   in the DC solve of the chain at tt, scaled by the kit's matching). The
+   holder, trim mirrors and baseline DAC gave 10.3 mV (3.7 codes) in all.
+   The first mirrors are now 1:1 devices of 200 to 250 um2 at the pair
+   current, and each 1/100 output is a stack of ten equal units in series
+   against ten in parallel, so the ratio holds in weak inversion and the
+   small side has real area. The trim mirrors T1 to T5 are 128 um2. The
+   path gives 1.29 mV (0.47 code), and the holder's own offset fell from
+   2.9 mV to about -0.1 mV at tt.
+
+Holder time constant rose
+   The larger pair and loads lowered the holder's loop gain, and its time
+   constant rose to 125, 111 and 134 us at tt, ss and ff (shaper bench).
+   A 0.5 um tail in place of 0.4 um gives 108, 97 and 114 us.
+
+Holder offset ruled out for centring
+   Centring the pedestal by a PTAT offset in the holder's pair (5:4) put
+   the shaper output 9.2, 8.1 and 10.2 mV above VBL at tt, ss and ff,
+   which leaves no margin on the start-up offset rows (10 mV). The PTAT
+   step went to the reset level instead (bias cell).
+
 Baseline step through the output load
    A BL step pulled the output down 160 mV through the 400 kOhm load. A
    mirrored copy of the trim current is fed back into the output.
@@ -277,6 +301,17 @@ VBL kicked by each ramp reset
 VBL - VRST short of 22 mV
    The stopped ramp current parked on VRST pulled it up, and the gap was
    16 mV. A matching current into the buffer's mirror diode restores 21 mV.
+
+Reset gap in codes over corners
+   The reset level sat 7.6 codes below VBL, and with the comparator delay
+   and holder offset the nominal pedestal was 12 to 14 codes. A resistive
+   gap alone, cut to centre tt, gave 7.98, 8.76 and 7.13 codes at tt, ss
+   and ff (spread bench), since the gap in codes scales with rppd times
+   cap_cmim. The gap is now a 3.6 mV resistive part (R1, the centring
+   knob, about 0.2 code per um of its length) and a PTAT step of about
+   9.7 mV from a 5:4 PMOS pair on IBIAS, and the pedestal was 8.10, 8.06
+   and 7.89 codes before the peak hold's and comparator's changes joined
+   it (spread bench).
 
 Buffer output resistance
    At W/L 8 the VRST buffer had 17.8 kOhm. W/L 24 gives 11.7 kOhm.
