@@ -76,3 +76,55 @@ The gain spread comes from the shaper's transfer (6.1% at 5 fC and 3.8% at
 pedestal spread follows the tracked baseline, whose 12 mV of sigma is
 4.3 codes, so it comes from the holder and the peak hold's offset, with the
 comparator's offset on top.
+
+3 Split by device
+-----------------
+
+Each device's share was measured without mismatch, as the move of the
+figure for a 1 mV source in series with that device's gate (at tt, in the
+DC solve of the chain for the holder and in the hold and comparator benches
+for the others), scaled by the device's threshold sigma from the kit's
+matching (4.5 mV um for sg13_hv_pmos and 7.0 mV um for sg13_hv_nmos, over
+the square root of the gate area). The table below gives the pedestal's
+largest terms, in mV at the held node (one code is 2.78 mV), before and
+after the changes of section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Before
+     - After
+   * - Holder
+     - 1/10 mirror devices of 2 um2 (H7, H11, H12, H14)
+     - 5.2, 5.2, 5.2, 2.9 mV
+     - 0.31 to 0.47 mV
+   * - Holder, trim mirrors and baseline DAC
+     - all
+     - 10.3 mV
+     - 1.29 mV
+   * - Peak hold
+     - load pair M7, M8
+     - 4.45 mV each
+     - 0.89 mV each
+   * - Peak hold
+     - input pair M5, M6
+     - 1.42 mV each
+     - 1.42 mV each
+   * - Peak hold
+     - all
+     - 6.6 mV
+     - 2.38 mV
+   * - Comparator
+     - load mirror M7, M8 (before), second pair and mirror (after)
+     - 4.5 mV each
+     - 0.42 and 0.31 mV each
+   * - Comparator
+     - all, referred to its input
+     - 6.6 mV
+     - 2.2 mV
+   * - VRST buffer
+     - input pair MP4, MP5 and mirror MN7, MN8
+     - 1.56 mV
+     - not measured after the pair grew to 96 um2

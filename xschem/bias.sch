@@ -69,13 +69,13 @@ C {lab_pin.sym} 320 170 0 0 {name=l37 lab=vdda}
 C {lab_pin.sym} 280 200 0 0 {name=l38 lab=pg}
 C {lab_pin.sym} 320 230 0 0 {name=l39 lab=vbl}
 C {lab_pin.sym} 320 200 0 0 {name=l40 lab=vdda}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R1 w=4e-6 l=6.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R1 w=4e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l41 lab=vbl}
 C {lab_pin.sym} 600 230 0 0 {name=l42 lab=ltap}
 T {unit 2.2 kOhm, 1 um by 8.24 um, R1 4 um wide} 560 250 0 0 0.15 0.15 {}
 T {pedestal knob: R1 sets the resistive part of VBL - VRST, 0.56 mV per um of length} 560 280 0 0 0.15 0.15 {}
 T {R1 and R2 make two units, so VBL stays at 32 units} 860 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R2 w=1e-6 l=15.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R2 w=1e-6 l=15.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 170 0 0 {name=l43 lab=ltap}
 C {lab_pin.sym} 900 230 0 0 {name=l44 lab=lad2}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R3 w=1e-6 l=8.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

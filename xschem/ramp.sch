@@ -304,13 +304,13 @@ C {sg13g2_pr/cap_cpara.sym} 1500 1200 0 0 {name=C2 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1500 1170 0 0 {name=l211 lab=out}
 C {lab_pin.sym} 1500 1230 0 0 {name=l212 lab=vss}
 T {wire to comparator} 1460 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1200 0 0 {name=MP4 l=1u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1200 0 0 {name=MP4 l=2u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 0 {name=l213 lab=tail}
 C {lab_pin.sym} 1780 1200 0 0 {name=l214 lab=vrst_tap}
 C {lab_pin.sym} 1820 1230 0 0 {name=l215 lab=mir}
 C {lab_pin.sym} 1820 1200 0 0 {name=l216 lab=tail}
-T {W/L 24 for Rout, small area limits kick into the tap} 1760 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1200 0 0 {name=MP5 l=1u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 24 for Rout, 96 um2 so its offset stays under 0.2 code} 1760 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1200 0 0 {name=MP5 l=2u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1170 0 0 {name=l217 lab=tail}
 C {lab_pin.sym} 2080 1200 0 0 {name=l218 lab=vrst}
 C {lab_pin.sym} 2120 1230 0 0 {name=l219 lab=vrst}
