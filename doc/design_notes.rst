@@ -339,6 +339,30 @@ Charge 7% high
    ENC low. The height is now Q/30 ns. The first channel figures in the
    README (code 231 and 232 for 6 fC at tt) were taken before this fix.
 
+Sign-off run too long for two cores
+   The trimmed bench ran the whole channel with the control in d_cosim,
+   nine runs of about 29 CPU minutes, and a whole sign-off run took about
+   six CPU hours. The trimmed bench is now a chain driven by the control's
+   sequence from sources at the kit buffers' inputs, with the full WAIT,
+   RESET and RUN counts, and with steps of up to 10 ns it takes about
+   2 CPU minutes a run. It printed the figures of the whole-channel bench
+   (pedestal 12.20, 13.82 and 10.86 codes and gain 36.51, 38.32 and
+   34.37 codes/fC at tt, ss and ff, codes 49, 123 and 195 at tt) on the
+   netlists of the earlier commit f29c2c2. The channel, threshold and
+   power decks run trap at a tolerance of 1e-3, which printed the same
+   codes, hit-to-valid times, forced codes and thresholds as gear at 1e-4
+   at every corner and both leakages (channel bench), and the same analog
+   power and counting cycles (power bench, tt). The control's run at
+   transistor level keeps gear, since trap moved its energy per cycle by
+   about 10%.
+
+Ramp's bias line forced by the benches
+   The noise, linearity and startup benches drove 10 uA into the bias
+   cell's ramp output with no ramp to take it, which lifted that line
+   above VDDA onto a junction. They now load it with the ramp's input
+   diode, and the ENC and INL at tt moved by under 0.1 e and 0.001%
+   (noise and linearity benches).
+
 Channel
 -------
 
