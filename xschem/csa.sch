@@ -68,7 +68,7 @@ T {10 uA reference diode} -40 -90 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 -140 0 0 {name=MB2 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -170 0 0 {name=l33 lab=vbp}
 C {lab_pin.sym} 240 -140 0 0 {name=l34 lab=nb}
-C {lab_pin.sym} 280 -110 0 0 {name=l35 lab=sb}
+C {lab_pin.sym} 280 -110 0 0 {name=l35 lab=sbx}
 C {lab_pin.sym} 280 -140 0 0 {name=l36 lab=vss}
 T {10 uA into the load diode} 220 -90 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -140 0 0 {name=MPB l=2u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -92,7 +92,7 @@ T {sets the folding node near 1.5 V with MNCL} 1000 -90 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -140 0 0 {name=MB4 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -170 0 0 {name=l49 lab=vcp}
 C {lab_pin.sym} 1280 -140 0 0 {name=l50 lab=nb}
-C {lab_pin.sym} 1320 -110 0 0 {name=l51 lab=sb}
+C {lab_pin.sym} 1320 -110 0 0 {name=l51 lab=sbx}
 C {lab_pin.sym} 1320 -140 0 0 {name=l52 lab=vss}
 T {5 uA} 1260 -90 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -140 0 0 {name=MPD l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -104,7 +104,7 @@ T {load cascode bias} 1520 -90 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 120 0 0 {name=MB5 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l57 lab=vcp1}
 C {lab_pin.sym} -20 120 0 0 {name=l58 lab=nb}
-C {lab_pin.sym} 20 150 0 0 {name=l59 lab=sb}
+C {lab_pin.sym} 20 150 0 0 {name=l59 lab=sbx}
 C {lab_pin.sym} 20 120 0 0 {name=l60 lab=vss}
 T {5 uA} -40 170 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 120 0 0 {name=MPE l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -126,18 +126,18 @@ C {lab_pin.sym} 800 150 0 0 {name=l71 lab=sg}
 C {lab_pin.sym} 800 120 0 0 {name=l72 lab=vss}
 T {sink cascode bias} 740 170 0 0 0 0.2 0.2 {}
 T {feedback} 0 270 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MF l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MF l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l73 lab=fb}
 C {lab_pin.sym} -20 380 0 0 {name=l74 lab=vgf}
 C {lab_pin.sym} 20 350 0 0 {name=l75 lab=in}
 C {lab_pin.sym} 20 380 0 0 {name=l76 lab=fb}
-T {feedback MOS, well on the output side keeps its gate off Cf} -40 430 0 0 0 0.2 0.2 {}
+T {feedback MOS, well on the output side, 10 um2 like each pole-zero copy} -40 430 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 380 0 0 {name=MR l=4u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l77 lab=vgf}
 C {lab_pin.sym} 240 380 0 0 {name=l78 lab=vgf}
 C {lab_pin.sym} 280 350 0 0 {name=l79 lab=fb}
 C {lab_pin.sym} 280 380 0 0 {name=l80 lab=fb}
-T {100x replica, feedback saturates at 0.18 nA} 220 430 0 0 0 0.2 0.2 {}
+T {500x replica, 35 pA saturation keeps Rf Cf near 10 us at 100 pA} 220 430 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 380 0 0 {name=MG l=28u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 350 0 0 {name=l81 lab=vgf}
 C {lab_pin.sym} 500 380 0 0 {name=l82 lab=nb}
@@ -165,10 +165,10 @@ C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=RS w=5e-6 l=28.5e-6 model=rppd body=vss s
 C {lab_pin.sym} 0 610 0 0 {name=l93 lab=sn}
 C {lab_pin.sym} 0 670 0 0 {name=l94 lab=vss}
 T {1.5 kohm, 0.69 V: sink noise well under the input's} -40 690 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 640 0 0 {name=RD w=1e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 640 0 0 {name=RD w=1e-6 l=249e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 610 0 0 {name=l95 lab=sb}
 C {lab_pin.sym} 260 670 0 0 {name=l96 lab=vss}
-T {23 kohm, same drop at the 30 uA of the diodes} 220 690 0 0 0 0.2 0.2 {}
+T {69 kohm for the reference diode alone, so no bias branch moves the sink} 220 690 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 640 0 0 {name=MNGL l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 640 0 0 {name=l125 lab=sg}
 C {lab_pin.sym} 520 640 0 0 {name=l126 lab=vss}
@@ -237,4 +237,12 @@ C {lab_pin.sym} 2020 350 0 0 {name=l153 lab=fb}
 C {lab_pin.sym} 1980 380 0 0 {name=l154 lab=in}
 C {lab_pin.sym} 2020 410 0 0 {name=l155 lab=in}
 C {lab_pin.sym} 2020 380 0 0 {name=l156 lab=vdda}
-T {MS: start-up clamp, lifts IN while FB sits near VDDA, off with 8 mV across it in use; 0.5/4 um for little leakage on IN; well on VDDA so that its gate capacitance loads IN, not Cf} 1900 430 0 0 0 0.2 0.2 {}
+T {MS: start-up clamp, lifts IN while FB sits near VDDA, off with 30 mV across it in use; 0.5/4 um for little leakage on IN; well on VDDA so that its gate capacitance loads IN, not Cf} 1900 430 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 760 900 0 0 {name=RDX w=1e-6 l=123.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 870 0 0 {name=l157 lab=sbx}
+C {lab_pin.sym} 760 930 0 0 {name=l158 lab=vss}
+T {35 kohm under the other 20 uA of diodes} 720 950 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CGF model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 870 0 0 {name=l159 lab=vgf}
+C {lab_pin.sym} 2000 930 0 0 {name=l160 lab=vss}
+T {4 pF holds vgf through a pulse, so the feedback MOS and its copies stay near their small-signal law} 1960 950 0 0 0 0.2 0.2 {}

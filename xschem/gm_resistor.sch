@@ -26,10 +26,10 @@ C {lab_pin.sym} 240 -400 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 280 -370 0 0 {name=l7 lab=s2}
 C {lab_pin.sym} 280 -400 0 0 {name=l8 lab=vss}
 T {matched to M1} 220 -350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 -400 0 0 {name=RS w=0.5e-6 l=78.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -400 0 0 {name=RS w=0.5e-6 l=86.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -430 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 520 -370 0 0 {name=l10 lab=s2}
-T {42k, R_eff with 1/gm, range 0.28 V at this tail} 480 -350 0 0 0 0.2 0.2 {}
+T {46k, R_eff with 1/gm, range 0.28 V at this tail} 480 -350 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 -400 0 0 {name=T1 l=4u w=4.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -430 0 0 {name=l11 lab=s1}
 C {lab_pin.sym} 760 -400 0 0 {name=l12 lab=vbn}
@@ -43,42 +43,42 @@ C {lab_pin.sym} 1060 -370 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 1060 -400 0 0 {name=l18 lab=vss}
 T {5.1 uA from ISHAPE} 1000 -350 0 0 0 0.2 0.2 {}
 T {output mirrors, 1/100 overall} 0 -250 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -140 0 0 {name=P1 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -140 0 0 {name=P1 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 0 {name=l19 lab=d1}
 C {lab_pin.sym} -20 -140 0 0 {name=l20 lab=d1}
 C {lab_pin.sym} 20 -170 0 0 {name=l21 lab=vdda}
 C {lab_pin.sym} 20 -140 0 0 {name=l22 lab=vdda}
 T {equal L keeps the ratio} -40 -90 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 -140 0 0 {name=P2 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -140 0 0 {name=P2 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -110 0 0 {name=l23 lab=d2}
 C {lab_pin.sym} 240 -140 0 0 {name=l24 lab=d2}
 C {lab_pin.sym} 280 -170 0 0 {name=l25 lab=vdda}
 C {lab_pin.sym} 280 -140 0 0 {name=l26 lab=vdda}
 T {equal L keeps the ratio} 220 -90 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 -140 0 0 {name=O1 l=4u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 -140 0 0 {name=O1 l=14u w=1.92u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -110 0 0 {name=l27 lab=out}
 C {lab_pin.sym} 500 -140 0 0 {name=l28 lab=d1}
 C {lab_pin.sym} 540 -170 0 0 {name=l29 lab=vdda}
 C {lab_pin.sym} 540 -140 0 0 {name=l30 lab=vdda}
-T {1/100 source} 480 -90 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -140 0 0 {name=O2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1/100 source, long for matching and narrow for little capacitance} 480 -90 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -140 0 0 {name=O2 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -110 0 0 {name=l31 lab=n2}
 C {lab_pin.sym} 760 -140 0 0 {name=l32 lab=d2}
 C {lab_pin.sym} 800 -170 0 0 {name=l33 lab=vdda}
 C {lab_pin.sym} 800 -140 0 0 {name=l34 lab=vdda}
-T {1/10 first stage} 740 -90 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -140 0 0 {name=N2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1/2 first stage, so the diode node stays fast} 740 -90 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -140 0 0 {name=N2 l=4u w=27u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -170 0 0 {name=l35 lab=n2}
 C {lab_pin.sym} 1020 -140 0 0 {name=l36 lab=n2}
 C {lab_pin.sym} 1060 -110 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 1060 -140 0 0 {name=l38 lab=vss}
-T {240 nA diode} 1000 -90 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -140 0 0 {name=O3 l=4u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2.5 uA diode} 1000 -90 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -140 0 0 {name=O3 l=14u w=2.23u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -170 0 0 {name=l39 lab=out}
 C {lab_pin.sym} 1280 -140 0 0 {name=l40 lab=n2}
 C {lab_pin.sym} 1320 -110 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 1320 -140 0 0 {name=l42 lab=vss}
-T {1/10 second stage} 1260 -90 0 0 0 0.2 0.2 {}
+T {1/50 second stage, wider than O1 so the two halves balance at zero input} 1260 -90 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1560 -140 0 0 {name=CP1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1560 -170 0 0 {name=l43 lab=out}
 C {lab_pin.sym} 1560 -110 0 0 {name=l44 lab=vss}

@@ -19,24 +19,24 @@ C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
 C {ipin.sym} -400 -40 0 0 {name=p10 lab=ibias}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=ishape}
 T {bias from IBIAS and ISHAPE} 0 -510 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=DI l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=DI l=1u w=42u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=ibias}
-C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=di1}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vss}
-T {10 uA reference diode} -40 -350 0 0 0 0.2 0.2 {}
+T {10 uA reference diode, top of four 42/1 um in series, 10/1 um as seen by its mirrors} -40 -350 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 -400 0 0 {name=DS l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -430 0 0 {name=l5 lab=ishape}
 C {lab_pin.sym} 240 -400 0 0 {name=l6 lab=ishape}
 C {lab_pin.sym} 280 -370 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 -400 0 0 {name=l8 lab=vss}
 T {tails mirror this by width} 220 -350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 -400 0 0 {name=B1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -400 0 0 {name=B1 l=1u w=10.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -430 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 500 -400 0 0 {name=l10 lab=ibias}
-C {lab_pin.sym} 540 -370 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 540 -370 0 0 {name=l11 lab=b1a}
 C {lab_pin.sym} 540 -400 0 0 {name=l12 lab=vss}
-T {2 uA} 480 -350 0 0 0 0.2 0.2 {}
+T {2 uA, top of four 10.8/1 um in series} 480 -350 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 -400 0 0 {name=B2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -370 0 0 {name=l13 lab=vbp}
 C {lab_pin.sym} 760 -400 0 0 {name=l14 lab=vbp}
@@ -90,79 +90,79 @@ C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=CPZ model=cap_cmim w=16.28u l=16.28u 
 C {lab_pin.sym} 0 90 0 0 {name=l45 lab=in}
 C {lab_pin.sym} 0 150 0 0 {name=l46 lab=x}
 T {400 fF, 8 Cf} -40 170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 120 0 0 {name=PZ1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 120 0 0 {name=PZ1 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 150 0 0 {name=l47 lab=in}
 C {lab_pin.sym} 240 120 0 0 {name=l48 lab=vgf}
 C {lab_pin.sym} 280 90 0 0 {name=l49 lab=x}
 C {lab_pin.sym} 280 120 0 0 {name=l50 lab=in}
 T {copy of the feedback MOS} 220 170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 120 0 0 {name=PZ2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 120 0 0 {name=PZ2 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 150 0 0 {name=l51 lab=in}
 C {lab_pin.sym} 500 120 0 0 {name=l52 lab=vgf}
 C {lab_pin.sym} 540 90 0 0 {name=l53 lab=x}
 C {lab_pin.sym} 540 120 0 0 {name=l54 lab=in}
 T {copy of the feedback MOS} 480 170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 120 0 0 {name=PZ3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 120 0 0 {name=PZ3 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 150 0 0 {name=l55 lab=in}
 C {lab_pin.sym} 760 120 0 0 {name=l56 lab=vgf}
 C {lab_pin.sym} 800 90 0 0 {name=l57 lab=x}
 C {lab_pin.sym} 800 120 0 0 {name=l58 lab=in}
 T {copy of the feedback MOS} 740 170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 120 0 0 {name=PZ4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 120 0 0 {name=PZ4 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 150 0 0 {name=l59 lab=in}
 C {lab_pin.sym} 1020 120 0 0 {name=l60 lab=vgf}
 C {lab_pin.sym} 1060 90 0 0 {name=l61 lab=x}
 C {lab_pin.sym} 1060 120 0 0 {name=l62 lab=in}
 T {copy of the feedback MOS} 1000 170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 120 0 0 {name=PZ5 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 120 0 0 {name=PZ5 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 150 0 0 {name=l63 lab=in}
 C {lab_pin.sym} 1280 120 0 0 {name=l64 lab=vgf}
 C {lab_pin.sym} 1320 90 0 0 {name=l65 lab=x}
 C {lab_pin.sym} 1320 120 0 0 {name=l66 lab=in}
 T {copy of the feedback MOS} 1260 170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 120 0 0 {name=PZ6 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 120 0 0 {name=PZ6 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 150 0 0 {name=l67 lab=in}
 C {lab_pin.sym} 1540 120 0 0 {name=l68 lab=vgf}
 C {lab_pin.sym} 1580 90 0 0 {name=l69 lab=x}
 C {lab_pin.sym} 1580 120 0 0 {name=l70 lab=in}
 T {copy of the feedback MOS} 1520 170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=PZ7 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=PZ7 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l71 lab=in}
 C {lab_pin.sym} -20 380 0 0 {name=l72 lab=vgf}
 C {lab_pin.sym} 20 350 0 0 {name=l73 lab=x}
 C {lab_pin.sym} 20 380 0 0 {name=l74 lab=in}
 T {copy of the feedback MOS} -40 430 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 380 0 0 {name=PZ8 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 380 0 0 {name=PZ8 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l75 lab=in}
 C {lab_pin.sym} 240 380 0 0 {name=l76 lab=vgf}
 C {lab_pin.sym} 280 350 0 0 {name=l77 lab=x}
 C {lab_pin.sym} 280 380 0 0 {name=l78 lab=in}
 T {copy of the feedback MOS} 220 430 0 0 0 0.2 0.2 {}
 T {stage 1, charge amplifier} 0 790 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=S1 l=0.5u w=43u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=S1 l=0.45u w=200u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l111 lab=a1}
 C {lab_pin.sym} -20 900 0 0 {name=l112 lab=x}
 C {lab_pin.sym} 20 870 0 0 {name=l113 lab=vdda}
 C {lab_pin.sym} 20 900 0 0 {name=l114 lab=vdda}
-T {CSA input current density, so x sits at the CSA input level} -40 950 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 900 0 0 {name=S2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {four fingers of the CSA input device at its length and current density, so x tracks the CSA input} -40 950 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 900 0 0 {name=S2 l=0.45u w=21u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 930 0 0 {name=l115 lab=v1}
-C {lab_pin.sym} 240 900 0 0 {name=l116 lab=vcp}
+C {lab_pin.sym} 240 900 0 0 {name=l116 lab=vcq}
 C {lab_pin.sym} 280 870 0 0 {name=l117 lab=a1}
 C {lab_pin.sym} 280 900 0 0 {name=l118 lab=vdda}
-T {cascode} 220 950 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 900 0 0 {name=S3 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode at the density of the CSA input cascode, so S1 sees the CSA input drain voltage} 220 950 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 900 0 0 {name=S3 l=1u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 870 0 0 {name=l119 lab=v1}
 C {lab_pin.sym} 500 900 0 0 {name=l120 lab=vcn}
 C {lab_pin.sym} 540 930 0 0 {name=l121 lab=nc}
 C {lab_pin.sym} 540 900 0 0 {name=l122 lab=vss}
 T {sink cascode} 480 950 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 900 0 0 {name=S4 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 900 0 0 {name=S4 l=1u w=95u ng=19 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 870 0 0 {name=l123 lab=nc}
 C {lab_pin.sym} 760 900 0 0 {name=l124 lab=ibias}
-C {lab_pin.sym} 800 930 0 0 {name=l125 lab=vss}
+C {lab_pin.sym} 800 930 0 0 {name=l125 lab=s4a}
 C {lab_pin.sym} 800 900 0 0 {name=l126 lab=vss}
-T {4 uA} 740 950 0 0 0 0.2 0.2 {}
+T {22 uA, top of four 95/1 um in series} 740 950 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 900 0 0 {name=C1 model=cap_cmim w=7.19u l=7.19u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 870 0 0 {name=l127 lab=v1}
 C {lab_pin.sym} 1040 930 0 0 {name=l128 lab=x}
@@ -185,10 +185,10 @@ C {lab_pin.sym} 240 1160 0 0 {name=l136 lab=vr1}
 C {lab_pin.sym} 280 1190 0 0 {name=l137 lab=rs2}
 C {lab_pin.sym} 280 1160 0 0 {name=l138 lab=vss}
 T {matched} 220 1210 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1160 0 0 {name=RRS w=0.5e-6 l=74.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1160 0 0 {name=RRS w=0.5e-6 l=79.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1130 0 0 {name=l139 lab=rs1}
 C {lab_pin.sym} 520 1190 0 0 {name=l140 lab=rs2}
-T {39k, same R_eff as before with the wider tail} 480 1210 0 0 0 0.2 0.2 {}
+T {42k, R_eff of about 5 Mohm with the mirrors} 480 1210 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1160 0 0 {name=RT1 l=4u w=6.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1130 0 0 {name=l141 lab=rs1}
 C {lab_pin.sym} 760 1160 0 0 {name=l142 lab=ishape}
@@ -201,42 +201,42 @@ C {lab_pin.sym} 1020 1160 0 0 {name=l146 lab=ishape}
 C {lab_pin.sym} 1060 1190 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 1060 1160 0 0 {name=l148 lab=vss}
 T {7.6 uA tail} 1000 1210 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1160 0 0 {name=RP1 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1160 0 0 {name=RP1 l=4u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1190 0 0 {name=l149 lab=rd1}
 C {lab_pin.sym} 1280 1160 0 0 {name=l150 lab=rd1}
 C {lab_pin.sym} 1320 1130 0 0 {name=l151 lab=vdda}
 C {lab_pin.sym} 1320 1160 0 0 {name=l152 lab=vdda}
 T {diode, twice the low-pass one for 1/200} 1260 1210 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1160 0 0 {name=RP2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1160 0 0 {name=RP2 l=4u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1190 0 0 {name=l153 lab=rd2}
 C {lab_pin.sym} 1540 1160 0 0 {name=l154 lab=rd2}
 C {lab_pin.sym} 1580 1130 0 0 {name=l155 lab=vdda}
 C {lab_pin.sym} 1580 1160 0 0 {name=l156 lab=vdda}
 T {diode, twice the low-pass one for 1/200} 1520 1210 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1420 0 0 {name=RO1 l=4u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1420 0 0 {name=RO1 l=14u w=1.93u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1450 0 0 {name=l157 lab=x}
 C {lab_pin.sym} -20 1420 0 0 {name=l158 lab=rd1}
 C {lab_pin.sym} 20 1390 0 0 {name=l159 lab=vdda}
 C {lab_pin.sym} 20 1420 0 0 {name=l160 lab=vdda}
 T {1/200 into the summing node} -40 1470 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 1420 0 0 {name=RO2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1420 0 0 {name=RO2 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1450 0 0 {name=l161 lab=rn2}
 C {lab_pin.sym} 240 1420 0 0 {name=l162 lab=rd2}
 C {lab_pin.sym} 280 1390 0 0 {name=l163 lab=vdda}
 C {lab_pin.sym} 280 1420 0 0 {name=l164 lab=vdda}
-T {1/20} 220 1470 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1420 0 0 {name=RN2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1/4} 220 1470 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1420 0 0 {name=RN2 l=4u w=27u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1390 0 0 {name=l165 lab=rn2}
 C {lab_pin.sym} 500 1420 0 0 {name=l166 lab=rn2}
 C {lab_pin.sym} 540 1450 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 540 1420 0 0 {name=l168 lab=vss}
 T {diode} 480 1470 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 1420 0 0 {name=RO3 l=4u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1420 0 0 {name=RO3 l=14u w=2.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1390 0 0 {name=l169 lab=x}
 C {lab_pin.sym} 760 1420 0 0 {name=l170 lab=rn2}
 C {lab_pin.sym} 800 1450 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 800 1420 0 0 {name=l172 lab=vss}
-T {1/10} 740 1470 0 0 0 0.2 0.2 {}
+T {1/50} 740 1470 0 0 0 0.2 0.2 {}
 T {second-order low-pass} 0 1570 0 0 0 0.3 0.3 {}
 C {xschem/gm_resistor.sym} 0 1680 0 0 {name=xl1}
 C {lab_pin.sym} -150 1660 0 0 {name=l173 lab=v1}
@@ -276,10 +276,10 @@ C {lab_pin.sym} 240 1940 0 0 {name=l194 lab=vh}
 C {lab_pin.sym} 280 1910 0 0 {name=l195 lab=sb}
 C {lab_pin.sym} 280 1940 0 0 {name=l196 lab=sb}
 T {holder side} 220 1990 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1940 0 0 {name=RO w=0.5e-6 l=73.7e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 520 1940 0 0 {name=RO w=0.5e-6 l=82.2e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 520 1910 0 0 {name=l197 lab=sa}
 C {lab_pin.sym} 520 1970 0 0 {name=l198 lab=sb}
-T {154k, gain 2 RL over this and 1/gm} 480 1990 0 0 0 0.2 0.2 {}
+T {172k, gain 2 RL over this and 1/gm} 480 1990 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 1940 0 0 {name=O3 l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1970 0 0 {name=l199 lab=sa}
 C {lab_pin.sym} 760 1940 0 0 {name=l200 lab=vbp}
@@ -292,25 +292,25 @@ C {lab_pin.sym} 1020 1940 0 0 {name=l204 lab=vbp}
 C {lab_pin.sym} 1060 1910 0 0 {name=l205 lab=vdda}
 C {lab_pin.sym} 1060 1940 0 0 {name=l206 lab=vdda}
 T {4 uA tail} 1000 1990 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1940 0 0 {name=O5 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1940 0 0 {name=O5 l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1910 0 0 {name=l207 lab=da}
 C {lab_pin.sym} 1280 1940 0 0 {name=l208 lab=da}
 C {lab_pin.sym} 1320 1970 0 0 {name=l209 lab=vss}
 C {lab_pin.sym} 1320 1940 0 0 {name=l210 lab=vss}
 T {diode} 1260 1990 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1940 0 0 {name=O6 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1940 0 0 {name=O6 l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1910 0 0 {name=l211 lab=oc}
 C {lab_pin.sym} 1540 1940 0 0 {name=l212 lab=da}
 C {lab_pin.sym} 1580 1970 0 0 {name=l213 lab=vss}
 C {lab_pin.sym} 1580 1940 0 0 {name=l214 lab=vss}
 T {sinks the signal side} 1520 1990 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2200 0 0 {name=O7 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2200 0 0 {name=O7 l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 0 {name=l215 lab=db}
 C {lab_pin.sym} -20 2200 0 0 {name=l216 lab=db}
 C {lab_pin.sym} 20 2230 0 0 {name=l217 lab=vss}
 C {lab_pin.sym} 20 2200 0 0 {name=l218 lab=vss}
 T {diode} -40 2250 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 2200 0 0 {name=O8 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 2200 0 0 {name=O8 l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 2170 0 0 {name=l219 lab=nb}
 C {lab_pin.sym} 240 2200 0 0 {name=l220 lab=db}
 C {lab_pin.sym} 280 2230 0 0 {name=l221 lab=vss}
@@ -532,3 +532,64 @@ C {sg13g2_pr/cap_cmim.sym} 780 3500 0 0 {name=CH model=cap_cmim w=51.6u l=51.6u 
 C {lab_pin.sym} 780 3470 0 0 {name=l341 lab=vh}
 C {lab_pin.sym} 780 3530 0 0 {name=l342 lab=vss}
 T {4 pF, about 100 us with gm/100} 740 3550 0 0 0 0.2 0.2 {}
+T {series units of the reference diode and its precise copies} 2600 -510 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -400 0 0 {name=DIB l=1u w=42u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -430 0 0 {name=l901 lab=di1}
+C {lab_pin.sym} 2580 -400 0 0 {name=l902 lab=ibias}
+C {lab_pin.sym} 2620 -370 0 0 {name=l903 lab=di2}
+C {lab_pin.sym} 2620 -400 0 0 {name=l904 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 -400 0 0 {name=DIC l=1u w=42u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 -430 0 0 {name=l905 lab=di2}
+C {lab_pin.sym} 2840 -400 0 0 {name=l906 lab=ibias}
+C {lab_pin.sym} 2880 -370 0 0 {name=l907 lab=di3}
+C {lab_pin.sym} 2880 -400 0 0 {name=l908 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 -400 0 0 {name=DID l=1u w=42u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3140 -430 0 0 {name=l909 lab=di3}
+C {lab_pin.sym} 3100 -400 0 0 {name=l910 lab=ibias}
+C {lab_pin.sym} 3140 -370 0 0 {name=l911 lab=vss}
+C {lab_pin.sym} 3140 -400 0 0 {name=l912 lab=vss}
+T {bottom of the reference diode} 3080 -350 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -140 0 0 {name=B1B l=1u w=10.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -170 0 0 {name=l913 lab=b1a}
+C {lab_pin.sym} 2580 -140 0 0 {name=l914 lab=ibias}
+C {lab_pin.sym} 2620 -110 0 0 {name=l915 lab=b1b}
+C {lab_pin.sym} 2620 -140 0 0 {name=l916 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 -140 0 0 {name=B1C l=1u w=10.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 -170 0 0 {name=l917 lab=b1b}
+C {lab_pin.sym} 2840 -140 0 0 {name=l918 lab=ibias}
+C {lab_pin.sym} 2880 -110 0 0 {name=l919 lab=b1c}
+C {lab_pin.sym} 2880 -140 0 0 {name=l920 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 -140 0 0 {name=B1D l=1u w=10.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3140 -170 0 0 {name=l921 lab=b1c}
+C {lab_pin.sym} 3100 -140 0 0 {name=l922 lab=ibias}
+C {lab_pin.sym} 3140 -110 0 0 {name=l923 lab=vss}
+C {lab_pin.sym} 3140 -140 0 0 {name=l924 lab=vss}
+T {bottom of B1} 3080 -90 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 120 0 0 {name=S4B l=1u w=95u ng=19 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 90 0 0 {name=l925 lab=s4a}
+C {lab_pin.sym} 2580 120 0 0 {name=l926 lab=ibias}
+C {lab_pin.sym} 2620 150 0 0 {name=l927 lab=s4b}
+C {lab_pin.sym} 2620 120 0 0 {name=l928 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 120 0 0 {name=S4C l=1u w=95u ng=19 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 90 0 0 {name=l929 lab=s4b}
+C {lab_pin.sym} 2840 120 0 0 {name=l930 lab=ibias}
+C {lab_pin.sym} 2880 150 0 0 {name=l931 lab=s4c}
+C {lab_pin.sym} 2880 120 0 0 {name=l932 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 120 0 0 {name=S4D l=1u w=95u ng=19 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3140 90 0 0 {name=l933 lab=s4c}
+C {lab_pin.sym} 3100 120 0 0 {name=l934 lab=ibias}
+C {lab_pin.sym} 3140 150 0 0 {name=l935 lab=vss}
+C {lab_pin.sym} 3140 120 0 0 {name=l936 lab=vss}
+T {bottom of S4} 3080 170 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 380 0 0 {name=B14 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 410 0 0 {name=l937 lab=vcq}
+C {lab_pin.sym} 2580 380 0 0 {name=l938 lab=vcq}
+C {lab_pin.sym} 2620 350 0 0 {name=l939 lab=vdda}
+C {lab_pin.sym} 2620 380 0 0 {name=l940 lab=vdda}
+T {stage-1 cascode bias, copy of the CSA input cascode bias} 2560 430 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 380 0 0 {name=B15 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 350 0 0 {name=l941 lab=vcq}
+C {lab_pin.sym} 2840 380 0 0 {name=l942 lab=ibias}
+C {lab_pin.sym} 2880 410 0 0 {name=l943 lab=vss}
+C {lab_pin.sym} 2880 380 0 0 {name=l944 lab=vss}
+T {5 uA} 2820 430 0 0 0 0.2 0.2 {}
