@@ -96,6 +96,28 @@ Input level against the pole-zero stage
    rose to 4.3%. Widening the stage's input PMOS to 43 um brings the two
    within 0.2 mV.
 
+Gain spread from the pole-zero path
+   The untrimmed gain spread 7.4% in sigma over thirty samples (spread
+   bench, tt). A 1 mV gate step on one device at a time in the chain at
+   tt, scaled by the kit's matching, put it on the feedback MOS (3.3%),
+   the first shaper stage's current sink S4 (3.1%) and input device S1
+   (1.5%), whose current sets the level of x against the CSA input, the
+   shaper's and CSA's reference diodes (1.9% and 1.3%), and the
+   transconductors' 0.4/4 um output devices (up to 1.8% each). The
+   feedback MOS and its eight copies are now 0.5/20 um, behind a 500x
+   replica that saturates at 35 pA, so Rf Cf is near 10 us at 100 pA, and
+   4 pF on vgf holds it through a pulse. S1 is four fingers of the CSA
+   input device at its length and current density, with a cascode at the
+   density of the CSA's own, so x tracks the CSA input. The reference
+   diodes and the sinks that copy them are stacks of four units, the
+   transconductors' outputs are long and narrow 1/100 sources after a 1/2
+   first stage, and the second stages run 1/50. With these the gain sigma
+   was 1.25% over the samples that had run (spread bench, tt), and the
+   ENC fell to 237, 223 and 258 e at tt, ss and ff (noise bench), the
+   shaper's small output devices no longer leading it. The peak came
+   later, 1.14 us at tt and 1.27 us at ss (linearity bench), and the INL
+   at tt rose from 0.28% to 0.52%.
+
 Shaper
 ------
 
