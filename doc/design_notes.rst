@@ -112,8 +112,8 @@ Gain spread from the pole-zero path
    diodes and the sinks that copy them are stacks of four units, the
    transconductors' outputs are long and narrow 1/100 sources after a 1/2
    first stage, and the second stages run 1/50. With these the gain sigma
-   was 1.25% over the samples that had run (spread bench, tt), and the
-   ENC fell to 237, 223 and 258 e at tt, ss and ff (noise bench), the
+   is 1.26% over thirty samples (make spread at tt, commit 77a40c0), and
+   the ENC fell to 237, 223 and 258 e at tt, ss and ff (noise bench), the
    shaper's small output devices no longer leading it. The peak came
    later, 1.14 us at tt and 1.27 us at ss (linearity bench), and the INL
    at tt rose from 0.28% to 0.52%.
