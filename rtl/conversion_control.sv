@@ -6,7 +6,7 @@
 module conversion_control #(
     parameter int WAIT_CYCLES     = 290,
     parameter int REFRESH_CYCLES  = 50000,
-    parameter int SETTLE_CYCLES   = 30000,  // 0.6 ms: 5.4 holder time constants at ff (111.5 us, shaper bench)
+    parameter int SETTLE_CYCLES   = 32000,  // 0.64 ms: 5.1 holder time constants at ff (125.8 us, shaper bench)
     parameter int N_SEARCH        = 16,
     parameter int OFFSET          = 3,
     parameter int SPREAD          = 8,

@@ -27,37 +27,42 @@ The analog blocks run on VDDA (3.0 to 3.6 V) and the control on VDDD (1.08 to 1.
 
 ## 2 Results
 
-The figures below are schematic figures, since no layout is extracted yet. They come from the whole sign-off run of 2026-12-23 (`.ci/run` on a clean clone of commit e65334c; the run at 99b375d the day before gave the same figures) at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The limit column gives the specification's limit, or the project's own where the specification has none. Of the 2.53 mW, 0.21 mW is the control as kit cells at transistor level (4.13 pJ a cycle while waiting, 4.33 pJ while counting, weighted by 248 counting cycles of 1000).
+The figures below are schematic figures, since no layout is extracted yet. They come from the whole sign-off run of 2026-12-23 (`.ci/run` on a clean clone of commit 77a40c0) at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The limit column gives the specification's limit, or the project's own where the specification has none. Of the 2.61 mW, 0.21 mW is the control as kit cells at transistor level without its routed clock tree (4.13 pJ a cycle while waiting, 4.33 pJ while counting, weighted by the counting cycles of the window).
 
 | Figure | tt | ss | ff | Bench | Limit |
 |---|---|---|---|---|---|
-| Code of a 6 fC event, 0 and 100 pA, BL = 16, SLOPE = 8 | 230 | 243 | 218 | channel | 194 to 254 |
-| Hit to valid code, 6 fC | 10.99 us | 11.25 us | 10.75 us | channel | 12 us at ss |
-| Forced conversion, untrimmed pedestal | 13 | 14 | 11 | channel | 8 ± 3 after trim |
-| Idle threshold above the held baseline | 4.02 codes | 4.35 codes | 4.24 codes | channel | |
+| Code of a 6 fC event, 0 and 100 pA, BL = 16, SLOPE = 8 | 221, 222 | 232, 232 | 212, 213 | channel | 194 to 254 |
+| Hit to valid code, 6 fC, 100 pA | 10.97 us | 11.17 us | 10.77 us | channel | 12 us at ss |
+| Forced conversion, untrimmed | 8 | 8 | 8 | channel | 8 ± 3 after trim |
+| Idle threshold above the held baseline | 5.03 codes | 5.31 codes | 4.84 codes | channel | |
 | 0.08 fC fires, 0.15 fC fires | no, yes | no, yes | no, yes | threshold | no, yes |
-| BUSY falls after a conversion | 0.62 us | 0.66 us | 0.60 us | channel | |
-| ENC, 10 pF, 100 pA, .noise estimate | 285 e | 279 e | 295 e | noise | 250 e rms |
-| Held-peak INL, 0.25 to 6 fC | 0.28% | 0.30% | 0.17% | linearity | 1% |
-| Held gain | 99.7 mV/fC | 95.0 mV/fC | 105.1 mV/fC | linearity | |
-| Peak time, 0.25 and 6 fC | 0.984, 1.005 us | 1.045, 1.059 us | 0.904, 0.941 us | linearity | |
-| Baseline shift 11 us after 6 fC | 0.19 code | 0.14 code | 0.25 code | shaper | 0.5 code |
-| Holder time constant | 104.7 us | 91.8 us | 111.5 us | shaper | |
-| CSA A0 times beta | 203 | 218 | 167 | loop_csa | 100 |
-| CSA loop phase margin | 90.1 deg | 90.7 deg | 89.2 deg | loop_csa | 60 deg |
-| Shaper loops, least phase margin | 89.0 deg | 89.3 deg | 88.7 deg | loop_shaper | 45 deg |
-| Peak hold loop phase margin | 52.7 deg | 54.6 deg | 50.0 deg | loop_hold | 45 deg |
-| VRST buffer phase margin | 77.9 deg | 78.3 deg | 77.2 deg | loop_ramp | 45 deg |
-| Comparator delay on the ramp | 37.0 to 46.5 ns | 36.1 to 44.8 ns | 37.0 to 46.8 ns | comparator | 30 to 50 ns (40 ns budget, 20 ns window) |
-| CSA settled after power-up, after a stall | 0.52, 0.49 ms | 0.49, 0.49 ms | 0.56, 0.53 ms | startup | 2 ms |
-| Shaper at its baseline after power-up, after a stall | 9.5, 9.4 ms | 10.7, 10.7 ms | 8.0, 11.2 ms | startup | 20 ms |
-| Power from both supplies and the references | 2.53 mW | | | power | 3 mW |
+| BUSY falls after a conversion | 0.54 us | 0.54 us | 0.54 us | channel | |
+| Untrimmed pedestal, fractional | 7.75 | 7.49 | 7.93 | trimmed | 1.5 to 15 (BL range) |
+| Untrimmed gain | 35.81 codes/fC | 37.53 codes/fC | 34.06 codes/fC | trimmed | 32.76 to 38.70 (SLOPE range) |
+| ENC, 10 pF, 100 pA, .noise estimate | 237 e | 223 e | 258 e | noise | 250 e rms |
+| Held-peak INL, 0.25 to 6 fC | 0.52% | 0.32% | 0.29% | linearity | 1% |
+| Held gain | 98.1 mV/fC | 93.5 mV/fC | 104.6 mV/fC | linearity | |
+| Peak time, 0.25 and 6 fC | 1.141, 1.148 us | 1.274, 1.274 us | 1.023, 1.041 us | linearity | |
+| Baseline shift 11 us after 6 fC | 0.03 code | 0.07 code | 0.00 code | shaper | 0.5 code |
+| Holder time constant | 118.5 us | 105.2 us | 125.8 us | shaper | |
+| CSA A0 times beta | 445 | 496 | 329 | loop_csa | 100 |
+| CSA loop phase margin | 86.3 deg | 86.0 deg | 86.5 deg | loop_csa | 60 deg |
+| Shaper loops, least phase margin | 85.2 deg | 86.0 deg | 84.1 deg | loop_shaper | 45 deg |
+| Peak hold loop phase margin | 49.1 deg | 50.6 deg | 46.7 deg | loop_hold | 45 deg |
+| VRST buffer phase margin | 76.3 deg | 76.8 deg | 75.6 deg | loop_ramp | 45 deg |
+| Comparator delay on the ramp | 39.3 ns | 36.7 to 36.8 ns | 41.5 ns | comparator | 30 to 50 ns |
+| SLOPE step | 1.500% | 1.503% | 1.496% | ramp | 1.38% to 1.62% |
+| CSA settled after power-up, after a stall | 0.71, 0.69 ms | 0.73, 0.73 ms | 0.71, 0.71 ms | startup | 2 ms |
+| Shaper at its baseline after power-up, after a stall | 9.1, 10.9 ms | 10.4, 10.3 ms | 7.7, 12.9 ms | startup | 20 ms |
+| Power from both supplies and the references | 2.61 mW | | | power | 3 mW |
 
-The ENC misses the specification's 250 e rms, and the stretch goal of 160 e, at every corner, after three recorded attempts. About 40% of the noise power at tt comes from the CSA (the input PMOS and the feedback MOS) and the rest from the shaper's own amplifier and transconductor devices (doc/design_notes.rst). The gain and pedestal after trim, the model's agreement and the mismatch rows need the real-number model and its trim procedure, which are not built yet. Every row not met and every part not built yet stands in `signoff/pending` with its reason, and CI prints that list.
+The ENC meets 250 e rms at tt and ss but not at ff, and the stretch goal of 160 e nowhere. The gain and pedestal after trim, the model's agreement and the mismatch rows after trim need the real-number model and its trim procedure, which are not built yet. Every row not met and every part not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-The trimmed bench, one whole-channel transient with a forced conversion and 1, 3 and 5 fC events back to back at mid-scale trims, reads the untrimmed pedestal and gain from the comparator's crossing times. The untrimmed pedestal is 12.2, 13.8 and 10.9 codes at tt, ss and ff (8 nominal), and the untrimmed gain 36.52, 38.35 and 34.36 codes/fC (36 nominal; codes 49, 123 and 195 at 1, 3 and 5 fC at tt). Over six mismatch samples at tt the pedestal is 11.3 to 17.1 codes in five, and in the sixth the forced conversion is empty (CODE = 0 with VALID, its baseline below the reset level). The gain is 33.24 to 40.47 codes/fC; the 40.47 of sample 1 is 12.4% high, beyond the 9% that SLOPE moves, so that sample cannot be trimmed into the gain row (whole sign-off run of 2026-12-23 at e65334c).
+Over the six locked mismatch samples at tt the untrimmed pedestal is 5.94 to 8.18 codes and the untrimmed gain 35.39 to 35.99 codes/fC (trimmed bench, same run), each with at least two steps of BL and SLOPE to spare. The thirty-sample run of `make spread` at commit 77a40c0 gives a pedestal sigma of 1.53 codes and a gain sigma of 1.26%, against budgets of 1.5 codes and 1.25% (doc/mismatch.rst).
 
-After power-up the CSA settles within about 0.6 ms, and the shaper output reaches its baseline within about 11 ms, because the baseline holder's capacitor starts empty. Hold RST_N low, or discard conversions, for 20 ms after the supplies are up.
+The idle threshold rose by about a code from the 4.0 to 4.4 codes of the earlier circuits. The two searches of the transistor benches quantise it to whole cycles, and the fractional phase of the crossing moved with the reset level. The robust search of the plan (half-cycle release on every other search) and a re-centred OFFSET are still to come with the control's review findings.
+
+After power-up the CSA settles within about 0.75 ms, and the shaper output reaches its baseline within about 13 ms, because the baseline holder's capacitor starts empty. Hold RST_N low, or discard conversions, for 20 ms after the supplies are up.
 
 ## 3 Running it
 
@@ -71,36 +76,32 @@ The tests build everything (leaf netlists with xschem, the control in Icarus and
 
 The project needs `signoff`, its sign-off command, on the PATH, with xschem, ngspice, Icarus Verilog, Verilator, Yosys, the OpenROAD flow and the IHP SG13G2 kit under `$PDK_ROOT`. CI runs `.ci/run`, which checks for them and calls `make test`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item of `signoff/pending`.
 
-The known-answer tests (`make check`, `tests/run.py` with its cases in `tests/cases/`) run the benches' shared measurement scripts in `bench/measure/` (ENC, INL, Tian loop margin, worst of a set, settling, code reading) and the power sum on inputs with known answers, and check that a missing or garbled input fails.
+The known-answer tests (`make check`, `tests/run.py` with its cases in `tests/cases/`) run the benches' shared measurement scripts in `bench/measure/` (ENC, INL, Tian loop margin, worst of a set, settling, code reading), the power sum and the spread table on inputs with known answers, and check that a missing or garbled input fails.
+
+The mismatch spread before trim is run outside CI over thirty fixed-seed samples at tt, and printed sample by sample with its mean and sigma (doc/mismatch.rst):
+
+    make spread
 
 ## 4 Run time
 
-A whole run of `.ci/run` on a clean clone of commit e65334c took 72 minutes of wall time on the 8 cores of this machine on 2026-12-23, of which the sign-off took 68 minutes (4075 s). CI aims at 30 minutes and must stay under 120; the trimmed bench's nominal run and six samples, about 30 CPU minutes each, and the whole-channel benches set its length.
+The whole run of `.ci/run` on a clean clone of commit 77a40c0, with an empty HOME, took 29 minutes of wall time on the 8 cores of this machine on 2026-12-23, of which the sign-off took 1735 s, and 197 minutes of user CPU time. That is above the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes, so the CPU budget stays open in `signoff/pending`. The whole-channel decks (channel and threshold) are 60% of it.
 
-The table below gives the CPU time of one run of each bench at tt on one core of this machine. The short benches were timed with `/usr/bin/time` around `signoff sim <bench> --corner tt_3v3_27c` on 2026-12-22 (user CPU, one ngspice thread; it includes the command's own few tenths of a second). The whole-channel figures come from the whole sign-off runs of 2026-12-22, whose runs shared the machine, so their wall time grows well over 30 minutes when more runs than cores run at once; those benches allow 60 minutes. A bench with mismatch rows runs the nominal case and six samples, each as long as one run.
+The table below gives the time of each bench in that run, as the sum over its runs of the time from each run's deck to the last line of its log. Every core was busy for most of the run, and with two threads to a core a run takes longer than it would alone, so these are upper figures. The power bench runs its two decks at once, so its CPU time is about twice the figure given. The whole-channel decks use trap at a tolerance of 1e-3, and the trimmed bench is a chain driven by the control's sequence, which together cut the sign-off from about six CPU hours (doc/design_notes.rst).
 
-| Bench | Simulated | CPU at tt |
-|---|---|---|
-| channel, whole channel with d_cosim | 23.5 us | 16 to 21 min |
-| threshold, whole channel | 16.5 us | about 13 min |
-| trimmed, whole channel, nominal and six samples | 41 us | about 29 min a run |
-| power, channel part | 22.5 us | 15 min |
-| power, control at transistor level | 630 ns | 16 min |
-| flow, OpenROAD to routing | | 10 min |
-| linearity | 66 us of the chain | 39 s |
-| startup, two front ends | 50 ms | 35 s |
-| shaper | | 34 s |
-| noise | .noise and 7 us | 15 s |
-| ramp | | 7.1 s |
-| loop_shaper | .ac | 4.5 s |
-| loop_csa | .ac | 4.4 s |
-| loop_ramp | .ac | 4.2 s |
-| hold | | 2.9 s |
-| comparator | | 2.3 s |
-| baseline_dac | | 2.2 s |
-| logic, control bench in Icarus | | 1.8 s |
-| level_up | | 1.7 s |
-| loop_hold | .ac | 1.5 s |
+| Bench | Runs | Simulated | Minutes in the run | Plan's allotment |
+|---|---|---|---|---|
+| channel, whole channel with d_cosim | 6 | 23.5 us | 90.4 (11.8 to 21.7 a run) | 50 |
+| threshold, whole channel | 3 | 16.5 us | 28.2 (7.5 to 13.3 a run) | 30 |
+| trimmed, chain on the control's sequence | 9 | 52.1 us | 22.0 | 27 |
+| power, channel and control at transistor level | 1 | 22.5 us and 630 ns | 20.8 | 16 |
+| flow, OpenROAD to routing | 1 | | 12.3 | 10 |
+| spread, short chain, six samples | 6 | 18.6 us | 11.9 | |
+| linearity | 3 | 66 us of the chain | 3.6 | |
+| startup, two front ends | 3 | 50 ms | 3.3 | |
+| shaper | 3 | | 2.3 | |
+| noise | 3 | .noise and 7 us | 1.3 | |
+| ramp, loops, hold, comparator, level_up, baseline_dac, logic | 28 | | 1.9 | |
+| Total | 66 | | 197.9 | 160 |
 
 ## 5 Pins
 
@@ -147,7 +148,7 @@ The parameters are set as below in the product and in the transistor benches, wh
 |---|---|---|
 | WAIT_CYCLES | 290 | 290 |
 | N_SEARCH | 16 | 2 |
-| SETTLE_CYCLES | 30000 (0.6 ms, five holder time constants at ff and some margin) | 0 |
+| SETTLE_CYCLES | 32000 (0.64 ms, five holder time constants at ff) | 0 |
 | REFRESH_CYCLES | 50000 (1 ms) | 2000 (40 us) |
 | SPREAD, OFFSET | 8, 3 | 8, 3 |
 | RESET_TIMEOUT, SEARCH_TIMEOUT | 64, 64 | 64, 64 |
@@ -165,9 +166,9 @@ BL moves the baseline holder's target by half a code a step, and SLOPE sets the 
 | spice/ | hand-written levels above the leaves: front_end, channel_core and the channel macro |
 | rtl/ | conversion control, its synthesis script and the Verilator run |
 | bench/ | ngspice benches, the logic bench and the control's bench settings |
-| scripts/ | power, logic and flow benches, the gate netlist to SPICE writer and the loop opener |
+| scripts/ | power, logic and flow benches, the gate netlist to SPICE writer, the loop opener and the spread table |
 | flow/ | OpenROAD flow configuration and constraints of the control |
 | signoff/ | locked limits, configuration and open items |
 | bench/measure/ | measurement scripts that the benches source (ENC, INL, loop margin, worst of a set, settling, code) |
 | tests/ | known-answer tests of the measurement code, with their cases in tests/cases/ |
-| doc/ | design notes and the review table |
+| doc/ | design notes, the review table and the mismatch spread |
