@@ -447,3 +447,19 @@ Operating point of the whole channel
    the operating point, so the channel's transient operating point failed.
    The channel benches start the ramp node with an initial condition near
    VRST, and the control resets the ramp at once.
+
+SETTLE short of five time constants again
+   The holder's larger devices lengthened its time constant to 118.5,
+   105.2 and 125.8 us at tt, ss and ff (shaper bench, whole CI run at
+   77a40c0), and 30000 cycles were 4.8 of them at ff. SETTLE is now 32000
+   cycles (0.64 ms, 5.1 time constants at ff).
+
+Idle threshold a code higher (open)
+   With the new reset level, comparator and shaper the idle threshold is
+   5.03, 5.31 and 4.84 codes at tt, ss and ff (channel bench), against
+   4.0 to 4.4 before. The transistor benches search twice, so the park
+   keeps the whole-cycle quantisation of the search, and the crossing's
+   phase within the cycle moved with the reset level. 0.08 fC stays quiet
+   and 0.15 fC fires at every corner (threshold bench), but with about
+   0.1 to 0.6 code to spare. The half-cycle release and the re-centred
+   OFFSET of the control's review findings are the fix.
