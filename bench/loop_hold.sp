@@ -9,25 +9,47 @@ peak_hold loop gain in track
 .include build/bench/peak_hold_open.spice
 
 * ----------------------------------------------------------------------------
-* supplies, bias and input
+* supplies and bias
 * ----------------------------------------------------------------------------
-vdda   vdda   0      {vdd}
-vddd   vddd   0      {vddd}
-ibh    vdda   ib_h   10u
-ibc    vdda   ib_c   10u
-vin    src    0      0.7
-rin    src    in     1k
-vpeak  peak   0      0
-vpeakb peakb  0      {vdd}
+vdda    vdda    0       {vdd}
+vddd    vddd    0       {vddd}
+ibh     vdda    ib_h    10u
+ibc     vdda    ib_c    10u
+ibcsa   vdda    ibcsa   10u
+ibsh    vdda    ibsh    10u
+ishape  vdda    ishape  10u
+vladder ladder  0       0.7
+rladder ladder  vbl     70k
+cladder vbl     0       10p
+ibl     vdda    bladj   0
+vpeak   peak    0       0
+vpeakb  peakb   0       {vdd}
 
 * ----------------------------------------------------------------------------
-* opened loop, probe and comparator load
+* source: the chain's own shaper output
 * ----------------------------------------------------------------------------
-xdut   in out peak peakb vdda 0 ib_h fb peak_hold_open
-vprobe out fb dc 0 ac 1
-iprobe 0   out dc 0 ac 0
-vramp  ramp   0  0.6
-xcmp   out ramp cmp vdda vddd 0 ib_c comparator
+* The input is driven by the shaper itself (about 400 kOhm and 300 fF at its
+* output), which sits at its baseline. An ideal level shift sets the three
+* input levels without loading it.
+cdet    det     0       10p
+ileak   0       det     100p
+vinj    inj     0       0
+xcsa    det  csa_out  inj  vgf  vdda  0  ibcsa  csa_out  csa
+xsh     csa_out sh_out bladj peak peakb vbl vgf vdda 0 ibsh ishape shaper
+xw_csa  csa_out 0       cparasitic C=10f
+xw_sh   sh_out  0       cparasitic C=10f
+vin     in      sh_out  -0.05
+
+* ----------------------------------------------------------------------------
+* opened loop, probe and the held net's loads
+* ----------------------------------------------------------------------------
+xdut    in out peak peakb vdda 0 ib_h fb peak_hold_open
+vprobe  out     fb      dc 0 ac 1
+iprobe  0       out     dc 0 ac 0
+vramp   ramp    0       0.6
+xcmp    out ramp cmp vdda vddd 0 ib_c comparator
+xw_held out     0       cparasitic C=10f
+xw_cmp  cmp     0       cparasitic C=20f
 
 * ----------------------------------------------------------------------------
 * loop gain at three input levels
@@ -36,7 +58,7 @@ xcmp   out ramp cmp vdda vddd 0 ib_c comparator
 * A sourced script loads an empty circuit, so every analysis runs first.
 
 * input at 0.65 V
-alter vin dc = 0.65
+alter vin dc = -0.05
 alter vprobe ac = 1
 alter iprobe ac = 0
 ac dec 40 100 10g
@@ -47,7 +69,7 @@ alter iprobe ac = 1
 ac dec 40 100 10g
 
 * input at 1.2 V
-alter vin dc = 1.2
+alter vin dc = 0.5
 alter vprobe ac = 1
 alter iprobe ac = 0
 ac dec 40 100 10g
@@ -58,7 +80,7 @@ alter iprobe ac = 1
 ac dec 40 100 10g
 
 * input at 1.65 V
-alter vin dc = 1.65
+alter vin dc = 0.95
 alter vprobe ac = 1
 alter iprobe ac = 0
 ac dec 40 100 10g
