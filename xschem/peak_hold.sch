@@ -162,6 +162,18 @@ C {sg13g2_pr/rppd.sym} 1400 900 0 0 {name=R3 w=0.5e-6 l=192e-6 model=rppd body=v
 C {lab_pin.sym} 1400 870 0 0 {name=l97 lab=srcb}
 C {lab_pin.sym} 1400 930 0 0 {name=l98 lab=vss}
 T {100 kOhm degeneration of the load pair} 1160 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=C5 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 870 0 0 {name=l99 lab=srca}
+C {lab_pin.sym} 1600 930 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 900 0 0 {name=C6 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 870 0 0 {name=l101 lab=srcb}
+C {lab_pin.sym} 1800 930 0 0 {name=l102 lab=vss}
+T {150 fF across each degeneration: 2.5 deg at ff} 1560 950 0 0 0.15 0.15 {}
+T {The capacitors bypass the degeneration near the loop's crossover
+and keep it at DC, where it matters for the held value's offset.
+They also hold the pair's imbalance from a hold for about 15 ns
+after PEAK falls, which lowers the held node further after a hold,
+so they are no larger than the margin needs (0.3 pF added 40 mV).} 1560 990 0 0 0.15 0.15 {}
 T {The loads' threshold mismatch reaches the held value scaled by
 their transconductance over the input pair's. Degeneration cuts
 that ratio from 0.9 to about 0.2 without adding capacitance on
