@@ -7,6 +7,10 @@ VRST buffer loop gain and output resistance
 * supplies and references
 * ----------------------------------------------------------------------------
 vdda    vdda   0       {vdd}
+vddd    vddd   0       {vddd}
+
+* The comparator's other input, the held node, sits at the baseline.
+vheld   held   0       0.7
 
 * Each case is its own copy, so all share one operating point. An op taken
 * after switching the reset from the control section failed to converge at ss.
@@ -23,7 +27,6 @@ xbiasa  irefa vbla tapa ibca ibsa ibha ibka ibra ibda vdda 0  bias
 xl1a    ibca ibca 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl2a    ibsa ibsa 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl3a    ibha ibha 0 0  sg13_hv_nmos w=8u l=4u ng=2
-xl4a    ibka ibka 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl5a    ibda ibda 0 0  sg13_hv_nmos w=8u l=4u ng=2
 vtapa   tapa vrst_tapa dc 0
 vrsta   rstina  0 0
@@ -33,7 +36,10 @@ rrstba  rstbina rstba 1k
 xduta   rampa rsta rstba 0 vdda 0 0 0 vdda vrst_tapa vdda 0 ibra fba vrsta ramp_open
 vproba  vrsta fba dc 0 ac 1
 iproba  0 vrsta dc 0 ac 0
-xcmpa   vdda rampa vdda vdda  sg13_hv_pmos w=10u l=1u ng=2
+xcmpa   held rampa cmpa vdda vddd 0 ibka comparator
+xw_rampa rampa 0 cparasitic C=10f
+xw_vrsta tapa  0 cparasitic C=30f
+xw_rrsta rsta  0 cparasitic C=15f
 
 * The parked ramp floats at DC, so it is held near VRST for the op.
 rholda    rampa tapa 1g
@@ -46,7 +52,6 @@ xbiasb  irefb vblb tapb ibcb ibsb ibhb ibkb ibrb ibdb vdda 0  bias
 xl1b    ibcb ibcb 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl2b    ibsb ibsb 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl3b    ibhb ibhb 0 0  sg13_hv_nmos w=8u l=4u ng=2
-xl4b    ibkb ibkb 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl5b    ibdb ibdb 0 0  sg13_hv_nmos w=8u l=4u ng=2
 vtapb   tapb vrst_tapb dc 0
 vrstb   rstinb  0 {vdd}
@@ -56,7 +61,10 @@ rrstbb  rstbinb rstbb 1k
 xdutb   rampb rstb rstbb 0 vdda 0 0 0 vdda vrst_tapb vdda 0 ibrb fbb vrstb ramp_open
 vprobb  vrstb fbb dc 0 ac 1
 iprobb  0 vrstb dc 0 ac 0
-xcmpb   vdda rampb vdda vdda  sg13_hv_pmos w=10u l=1u ng=2
+xcmpb   held rampb cmpb vdda vddd 0 ibkb comparator
+xw_rampb rampb 0 cparasitic C=10f
+xw_vrstb tapb  0 cparasitic C=30f
+xw_rrstb rstb  0 cparasitic C=15f
 
 * ----------------------------------------------------------------------------
 * case c: Cr on, test current into the buffer output
@@ -66,7 +74,6 @@ xbiasc  irefc vblc tapc ibcc ibsc ibhc ibkc ibrc ibdc vdda 0  bias
 xl1c    ibcc ibcc 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl2c    ibsc ibsc 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl3c    ibhc ibhc 0 0  sg13_hv_nmos w=8u l=4u ng=2
-xl4c    ibkc ibkc 0 0  sg13_hv_nmos w=8u l=4u ng=2
 xl5c    ibdc ibdc 0 0  sg13_hv_nmos w=8u l=4u ng=2
 vtapc   tapc vrst_tapc dc 0 ac 0
 vrstc   rstinc  0 {vdd}
@@ -74,7 +81,10 @@ vrstbc  rstbinc 0 0
 rrstc   rstinc  rstc  1k
 rrstbc  rstbinc rstbc 1k
 xdutc   rampc rstc rstbc 0 vdda 0 0 0 vdda vrst_tapc vdda 0 ibrc  ramp
-xcmpc   vdda rampc vdda vdda  sg13_hv_pmos w=10u l=1u ng=2
+xcmpc   held rampc cmpc vdda vddd 0 ibkc comparator
+xw_rampc rampc 0 cparasitic C=10f
+xw_vrstc tapc  0 cparasitic C=30f
+xw_rrstc rstc  0 cparasitic C=15f
 iinjc     0 xdutc.vrst dc 0 ac 1
 
 * ----------------------------------------------------------------------------

@@ -18,7 +18,10 @@ rladder ladder  vbl     70k
 cladder vbl     0       10p
 vpeak   peak    0       0
 vpeakb  peakb   0       {vdd}
-ibl     vdda    bladj   0
+ibh     vdda    ib_h    10u
+ibd     vdda    ib_d    10u
+vbl4    bl4     0       {vdd}
+vbl0    bl0     0       0
 
 * ----------------------------------------------------------------------------
 * follower: one low-pass stage as placed in the shaper
@@ -41,7 +44,14 @@ ileak   0       in      {ileak}
 vinj    inj     0       0
 xcsa    in  out  inj  vgf  vdda  0  ibcsa  out  csa
 xsh     out sout bladj peak peakb vbl vgf vdda 0 ibsh ishape shaper
-cload   sout    0       100f
+
+* the channel's loads: wires, baseline DAC at BL = 16, peak hold in track
+xw_in   in      0       cparasitic C=20f
+xw_csa  out     0       cparasitic C=10f
+xw_sh   sout    0       cparasitic C=10f
+xdac    bladj bladj bl0 bl0 bl0 bl0 bl4 vdda 0 ib_d baseline_dac
+xhold   sout held peak peakb vdda 0 ib_h peak_hold
+xw_held held    0       cparasitic C=10f
 
 * ----------------------------------------------------------------------------
 * measurements
