@@ -49,7 +49,7 @@ vpeakb peakb  0      pwl(0 {vdd}  1.0u {vdd}  1.002u 0  2.2u 0  2.202u {vdd}
 * pulse is scaled to peak 1.7 V above the baseline, at 3 us. Hold is asserted
 * 107 ns after the pulse starts and released at 14 us, when the input is back
 * at the baseline.
-vin2   src2   0      pwl(0 0.7
+vin2    src2   0      pwl(0 0.7
 + 2.0000u 0.70000  2.1000u 0.80285  2.2000u 1.03681  2.3000u 1.32044  2.4000u 1.60306
 + 2.5000u 1.85528  2.6000u 2.06204  2.7000u 2.21782  2.8000u 2.32310  2.9000u 2.38187
 + 3.0000u 2.40000  3.1000u 2.38413  3.2000u 2.34095  3.3000u 2.27673  3.4000u 2.19717
@@ -68,25 +68,25 @@ vin2   src2   0      pwl(0 0.7
 + 9.5000u 0.70021  9.6000u 0.70019  9.7000u 0.70015  9.8000u 0.70013  9.9000u 0.70011
 + 10.0000u 0.70009
 + 32u 0.7)
-rin2   src2   in2    1k
-vpeak2  peak2  0     pwl(0 0  2.107u 0  2.109u {vdd}  14u {vdd}  14.002u 0)
-vpeakb2 peakb2 0     pwl(0 {vdd}  2.107u {vdd}  2.109u 0  14u 0  14.002u {vdd})
-ibh2   vdda   ib_h2  10u
-ibc2   vdda   ib_c2  10u
+rin2    src2   in2    1k
+vpeak2  peak2  0      pwl(0 0  2.107u 0  2.109u {vdd}  14u {vdd}  14.002u 0)
+vpeakb2 peakb2 0      pwl(0 {vdd}  2.107u {vdd}  2.109u 0  14u 0  14.002u {vdd})
+ibh2    vdda   ib_h2  10u
+ibc2    vdda   ib_c2  10u
 
 * ----------------------------------------------------------------------------
 * devices, comparator and wire loads
 * ----------------------------------------------------------------------------
-vramp  ramp   0  0.6
-xdut   in out peak peakb vddh 0 ib_h peak_hold
-xcmp   out ramp cmp vdda vddd 0 ib_c comparator
-xw_out out    0  cparasitic C=10f
-xw_cmp cmp    0  cparasitic C=20f
+vramp   ramp   0      0.6
+xdut    in out peak peakb vddh 0 ib_h peak_hold
+xcmp    out ramp cmp vdda vddd 0 ib_c comparator
+xw_out  out    0      cparasitic C=10f
+xw_cmp  cmp    0      cparasitic C=20f
 
-xdut2  in2 out2 peak2 peakb2 vdda 0 ib_h2 peak_hold
-xcmp2  out2 ramp cmp2 vdda vddd 0 ib_c2 comparator
-xw_out2 out2  0  cparasitic C=10f
-xw_cmp2 cmp2  0  cparasitic C=20f
+xdut2   in2 out2 peak2 peakb2 vdda 0 ib_h2 peak_hold
+xcmp2   out2 ramp cmp2 vdda vddd 0 ib_c2 comparator
+xw_out2 out2   0      cparasitic C=10f
+xw_cmp2 cmp2   0      cparasitic C=20f
 
 .tran 2n 32u 0 10n
 
@@ -136,9 +136,9 @@ meas tran floor2  min  v(out2) from=14u to=32u
 let off_mv = abs(v(out2) - base2)*1000
 let late = (off_mv gt 1)*(time gt 14u)*time
 let last_off = vecmax(late)
-let overload_held_v      = held_ov
+let overload_held_v        = held_ov
 let overload_undershoot_mv = (base2 - floor2)*1000
-let overload_return_us   = (last_off - 14u)*1e6
+let overload_return_us     = (last_off - 14u)*1e6
 echo "overload_held_v = $&overload_held_v"
 echo "overload_undershoot_mv = $&overload_undershoot_mv"
 echo "overload_return_us = $&overload_return_us"

@@ -28,9 +28,9 @@ vpeakb  peakb   0       {vdd}
 * ----------------------------------------------------------------------------
 * source: the chain's own shaper output
 * ----------------------------------------------------------------------------
-* The input is driven by the shaper itself (about 400 kOhm and 300 fF at its
-* output), which sits at its baseline. An ideal level shift sets the three
-* input levels without loading it.
+* The input is driven by the shaper itself, which sits at its baseline. Its
+* output is about 400 kOhm up to 1 MHz and 30 kOhm at the crossover. An ideal
+* level shift sets the three input levels without loading it.
 cdet    det     0       10p
 ileak   0       det     100p
 vinj    inj     0       0
