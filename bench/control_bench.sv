@@ -3,8 +3,8 @@
 // ============================================================================
 `timescale 1ns / 1ps
 
-// Two searches, no settle and a 40 us refresh keep the channel decks short;
-// their operating point starts with the baseline holder settled.
+// Two searches, no settle or start wait and a 40 us refresh keep the channel
+// decks short; their operating point starts with the baseline holder settled.
 module control_bench (
     input  logic       clk,
     input  logic       rst_n,
@@ -23,6 +23,7 @@ module control_bench (
     conversion_control #(
         .N_SEARCH       (2),
         .SETTLE_CYCLES  (0),
+        .START_CYCLES   (0),
         .REFRESH_CYCLES (2000)
     ) control (.*);
 

@@ -63,16 +63,19 @@ module logic_bench;
     control_bench dut (.*);
     front_end_behaviour analog (.peak, .ramp_rst, .ramp_run, .bl, .slope, .cmp);
 
-    // product settings: sixteen searches and a settle
+    // product settings: sixteen searches, a settle and a start wait above 16 bits
+    localparam int START16  = 70000;
+    localparam int SETTLE16 = 200;
     logic       rst16_n = 1'b0;
+    logic [4:0] bl16 = 5'd16;
     wire        peak16, ramp_rst16, ramp_run16, valid16, busy16, cmp16;
     wire  [7:0] code16;
-    conversion_control #(.SETTLE_CYCLES(200), .REFRESH_CYCLES(4000)) product (
-        .clk, .rst_n(rst16_n), .cmp(cmp16), .force_in(1'b0), .bl(5'd16), .slope(4'd8),
+    conversion_control #(.SETTLE_CYCLES(SETTLE16), .START_CYCLES(START16), .REFRESH_CYCLES(4000)) product (
+        .clk, .rst_n(rst16_n), .cmp(cmp16), .force_in(1'b0), .bl(bl16), .slope(4'd8),
         .peak(peak16), .ramp_rst(ramp_rst16), .ramp_run(ramp_run16), .code(code16),
         .valid(valid16), .busy(busy16));
     front_end_behaviour analog16 (.peak(peak16), .ramp_rst(ramp_rst16), .ramp_run(ramp_run16),
-        .bl(5'd16), .slope(4'd8), .cmp(cmp16));
+        .bl(bl16), .slope(4'd8), .cmp(cmp16));
 
     // ------------------------------------------------------------------------
     // checks
@@ -128,12 +131,24 @@ module logic_bench;
         force_in = 1'b0;
     endtask
 
+    // Counts the product's clock edges until it enters SEARCH, and moves its
+    // BL once the count reaches change_at (0: at once).
+    task automatic cycles_to_search(input int change_at, input logic [4:0] new_bl, output int cycles);
+        cycles = 0;
+        if (change_at == 0) bl16 = new_bl;
+        while (product.state != product.SEARCH && cycles < 200000) begin
+            @(posedge clk);
+            #1 cycles++;
+            if (cycles == change_at) bl16 = new_bl;
+        end
+    endtask
+
     // park level above the baseline in codes of 2.78 mV
     function automatic real threshold_codes();
         return (analog.ramp - analog.shaper) / 0.00278;
     endfunction
 
-    bit   idle, seen;
+    bit   idle, seen, product_done = 1'b0;
     int   pedestal, code_6fc, conversions;
     real  threshold_plain;
 
@@ -142,7 +157,6 @@ module logic_bench;
         repeat (3) @(posedge clk);
         count_unknown("in reset");
         #5 rst_n = 1'b1;
-        rst16_n = 1'b1;
         repeat (4) @(posedge clk);
         count_unknown("after release");
 
@@ -231,22 +245,63 @@ module logic_bench;
         wait_idle(200, idle);
         check(idle, "BUSY falls after the empty conversion");
 
-        // sixteen searches: a 1 fC hit during a refresh search leaves the threshold in place
-        check(!busy16, "sixteen searches and a settle reach IDLE");
-        threshold_plain = (analog16.ramp - analog16.shaper) / 0.00278;
+        wait (product_done);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+    // ------------------------------------------------------------------------
+    // product settings
+    // ------------------------------------------------------------------------
+    // The edge counts below include the reset synchroniser and the compare
+    // (3 after RST_N) or the trim synchroniser and the compare (4 after a
+    // change of BL).
+    int  start_cycles, settle_cycles;
+    bit  idle16;
+    real threshold16;
+
+    initial begin
+        repeat (3) @(posedge clk);
+        #5 rst16_n = 1'b1;
+
+        // start wait, kept through an early BL change
+        cycles_to_search(1000, 5'd17, start_cycles);
+        check(start_cycles == START16 + 3,
+              $sformatf("first search %0d cycles after reset (START_CYCLES %0d, BL moved at 1000)",
+                        start_cycles, START16));
+        for (int i = 0; i < 3000 && busy16; i++) @(posedge clk);
+        check(!busy16, "sixteen searches after the start wait reach IDLE");
+
+        // a 1 fC hit during a refresh search leaves the threshold in place
+        threshold16 = (analog16.ramp - analog16.shaper) / 0.00278;
         wait (product.state == product.SEARCH);
         repeat (5) @(posedge clk);
         analog16.hit(1.0);
         wait (product.state == product.IDLE);
         repeat (20) @(posedge clk);
-        check((analog16.ramp - analog16.shaper) / 0.00278 > threshold_plain - 1.0
-              && (analog16.ramp - analog16.shaper) / 0.00278 < threshold_plain + 1.0,
+        check((analog16.ramp - analog16.shaper) / 0.00278 > threshold16 - 1.0
+              && (analog16.ramp - analog16.shaper) / 0.00278 < threshold16 + 1.0,
               $sformatf("threshold after a 1 fC hit during a search is %.2f codes against %.2f",
-                        (analog16.ramp - analog16.shaper) / 0.00278, threshold_plain));
+                        (analog16.ramp - analog16.shaper) / 0.00278, threshold16));
 
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
-        $finish;
+        // a BL change from IDLE waits SETTLE_CYCLES
+        @(posedge clk);
+        #1 cycles_to_search(0, 5'd16, settle_cycles);
+        check(settle_cycles == SETTLE16 + 4,
+              $sformatf("search %0d cycles after a BL change (SETTLE_CYCLES %0d)", settle_cycles, SETTLE16));
+        for (int i = 0; i < 3000 && busy16; i++) @(posedge clk);
+        check(!busy16, "the search after the BL change reaches IDLE");
+
+        // a BL change late in the start wait ends SETTLE_CYCLES after the change
+        rst16_n = 1'b0;
+        repeat (3) @(posedge clk);
+        #5 rst16_n = 1'b1;
+        cycles_to_search(START16 - SETTLE16 / 2, 5'd17, start_cycles);
+        check(start_cycles == START16 - SETTLE16 / 2 + SETTLE16 + 4,
+              $sformatf("first search %0d cycles after reset with BL moved %0d cycles before the start's end",
+                        start_cycles, SETTLE16 / 2));
+        product_done = 1'b1;
     end
 
     initial begin

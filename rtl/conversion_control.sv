@@ -6,7 +6,8 @@
 module conversion_control #(
     parameter int WAIT_CYCLES     = 290,
     parameter int REFRESH_CYCLES  = 50000,
-    parameter int SETTLE_CYCLES   = 32000,  // 0.64 ms: 5.1 holder time constants at ff (125.8 us, shaper bench)
+    parameter int SETTLE_CYCLES   = 44000,    // 0.88 ms: 5.1 holder time constants at the slowest crossing (172.7 us)
+    parameter int START_CYCLES    = 1000000,  // 20 ms: 27% over the slowest start from empty (15.7 ms, startup bench)
     parameter int N_SEARCH        = 16,
     parameter int OFFSET          = 3,
     parameter int SPREAD          = 8,
@@ -32,9 +33,38 @@ module conversion_control #(
 
     localparam int LOG2_SEARCH = $clog2(N_SEARCH);
 
+    function automatic int larger(input int a, input int b);
+        return (a > b) ? a : b;
+    endfunction
+
     // SETTLE lasts at least as long as the trim synchroniser, so that a
     // reset with SETTLE_CYCLES = 0 still sees the trim pins before searching
     localparam int SETTLE_LEAST = 3;
+    localparam int SETTLE_END   = larger(SETTLE_CYCLES, SETTLE_LEAST);
+    localparam int START_END    = larger(START_CYCLES, SETTLE_LEAST);
+    localparam int START_SPARE  = larger(START_END - SETTLE_END, 0);
+
+    // timer widths, from the largest count that each one compares with
+    localparam int PARK_MOST     = 510;
+    localparam int TIMER_MOST    = larger(larger(larger(START_END, SETTLE_END), larger(WAIT_CYCLES, PARK_MOST)),
+                                          larger(larger(RESET_CYCLES, RESET_TIMEOUT), ARM_CYCLES));
+    localparam int TIMER_WIDTH   = $clog2(TIMER_MOST + 1);
+    localparam int REFRESH_WIDTH = $clog2(larger(REFRESH_CYCLES, 1) + 1);
+
+    // ------------------------------------------------------------------------
+    // parameter checks
+    // ------------------------------------------------------------------------
+    if (START_CYCLES < 0 || SETTLE_CYCLES < 0 || WAIT_CYCLES < 1 || RESET_CYCLES < 1
+        || RESET_TIMEOUT < 0 || ARM_CYCLES < 0 || REFRESH_CYCLES < 0
+        || TIMER_MOST >= 2 ** TIMER_WIDTH || REFRESH_CYCLES >= 2 ** REFRESH_WIDTH) begin : g_timer_check
+        $fatal(1, "conversion_control: a wait parameter is negative or does not fit its timer");
+    end
+    if (SEARCH_TIMEOUT < 1 || SEARCH_TIMEOUT > 511 || SYNC_CYCLES < 0 || 255 + SYNC_CYCLES > 511) begin : g_count_check
+        $fatal(1, "conversion_control: SEARCH_TIMEOUT or SYNC_CYCLES does not fit the 9-bit count");
+    end
+    if (N_SEARCH < 1 || N_SEARCH > 128 || N_SEARCH != 2 ** LOG2_SEARCH) begin : g_search_check
+        $fatal(1, "conversion_control: N_SEARCH must be a power of two from 1 to 128");
+    end
 
     // ------------------------------------------------------------------------
     // reset and input synchronisers
@@ -70,14 +100,17 @@ module conversion_control #(
 
     state_t     state;
     phase_t     phase;
-    logic [15:0] timer;
-    logic [16:0] refresh_timer;
     logic [8:0]  count;
     logic [8:0]  trim_seen;
     logic        force_pending;
     logic        force_last;
     logic        ramp_run_q;
     logic        park_extend;
+    logic        after_reset;
+
+    // timers, each as wide as its largest count
+    logic [TIMER_WIDTH-1:0]   timer;
+    logic [REFRESH_WIDTH-1:0] refresh_timer;
 
     // search statistics
     logic [$clog2(N_SEARCH+1)-1:0] searches;
@@ -88,6 +121,9 @@ module conversion_control #(
     logic        park_odd;
 
     wire trim_changed = (trim_sync != trim_seen);
+
+    // the wait from reset ends after a SETTLE started now would
+    wire start_outlasts = (timer < TIMER_WIDTH'(START_SPARE));
 
     // average of the searches in half cycles, rounded, plus the offset
     logic [16:0] average_half;
@@ -129,6 +165,7 @@ module conversion_control #(
     task automatic start_settle();
         state     <= SETTLE;
         timer     <= '0;
+        after_reset <= 1'b0;
         trim_seen <= trim_sync;
         ramp_rst  <= 1'b0;
         ramp_run_q <= 1'b0;
@@ -150,6 +187,7 @@ module conversion_control #(
             phase         <= PHASE_RESET;
             timer         <= '0;
             refresh_timer <= '0;
+            after_reset   <= 1'b1;
             count         <= '0;
             trim_seen     <= '0;
             force_pending <= 1'b0;
@@ -167,8 +205,9 @@ module conversion_control #(
             code          <= '0;
             valid         <= 1'b0;
         end else begin
-            timer <= timer + 16'd1;
-            if (refresh_timer != '1) refresh_timer <= refresh_timer + 17'd1;
+            // both timers stop at full scale instead of wrapping
+            if (timer != '1)         timer         <= timer + 1'b1;
+            if (refresh_timer != '1) refresh_timer <= refresh_timer + 1'b1;
 
             // FORCE is latched in every state and clears VALID at once
             force_last <= force_s;
@@ -178,22 +217,28 @@ module conversion_control #(
             end
 
             case (state)
+                // START_CYCLES after reset, SETTLE_CYCLES after a trim change;
+                // a change during the start keeps its wait when that ends later
                 SETTLE:
                     if (trim_changed) begin
-                        timer     <= '0;
                         trim_seen <= trim_sync;
-                    end else if (timer >= 16'(SETTLE_CYCLES) && timer >= 16'(SETTLE_LEAST)) begin
+                        if (!after_reset || !start_outlasts) begin
+                            timer       <= '0;
+                            after_reset <= 1'b0;
+                        end
+                    end else if (after_reset ? timer >= TIMER_WIDTH'(START_END)
+                                             : timer >= TIMER_WIDTH'(SETTLE_END)) begin
                         start_search();
                     end
 
                 SEARCH: case (phase)
                     PHASE_RESET:
-                        if (timer >= 16'(RESET_CYCLES - 1) && cmp_s) begin
+                        if (timer >= TIMER_WIDTH'(RESET_CYCLES - 1) && cmp_s) begin
                             phase    <= PHASE_RUN;
                             ramp_rst <= 1'b0;
                             ramp_run_q <= 1'b1;
                             count    <= 9'd1;
-                        end else if (timer >= 16'(RESET_TIMEOUT)) begin
+                        end else if (timer >= TIMER_WIDTH'(RESET_TIMEOUT)) begin
                             // baseline below VRST: the search counts 0
                             record_search(9'd0, 1'b0);
                         end
@@ -209,7 +254,7 @@ module conversion_control #(
 
                 PARK: case (phase)
                     PHASE_RESET:
-                        if (timer >= 16'(RESET_CYCLES - 1)) begin
+                        if (timer >= TIMER_WIDTH'(RESET_CYCLES - 1)) begin
                             phase    <= PHASE_RUN;
                             timer    <= '0;
                             ramp_rst <= 1'b0;
@@ -217,7 +262,7 @@ module conversion_control #(
                         end
                     default:
                         // an odd park ends half a cycle later on the falling edge
-                        if (timer >= 16'(park_cycles - 1)) begin
+                        if (timer >= TIMER_WIDTH'(park_cycles - 9'd1)) begin
                             ramp_run_q <= 1'b0;
                             state    <= IDLE;
                             timer    <= '0;
@@ -235,9 +280,9 @@ module conversion_control #(
                         timer         <= '0;
                         peak          <= 1'b1;
                         valid         <= 1'b0;
-                    end else if (refresh_timer >= 17'(REFRESH_CYCLES)) begin
+                    end else if (refresh_timer >= REFRESH_WIDTH'(REFRESH_CYCLES)) begin
                         start_search();
-                    end else if (cmp_s && timer >= 16'(ARM_CYCLES)) begin
+                    end else if (cmp_s && timer >= TIMER_WIDTH'(ARM_CYCLES)) begin
                         state <= WAIT;
                         timer <= '0;
                         peak  <= 1'b1;
@@ -245,19 +290,19 @@ module conversion_control #(
                     end
 
                 WAIT:
-                    if (timer >= 16'(WAIT_CYCLES - 1)) begin
+                    if (timer >= TIMER_WIDTH'(WAIT_CYCLES - 1)) begin
                         state    <= RESET;
                         timer    <= '0;
                         ramp_rst <= 1'b1;
                     end
 
                 RESET:
-                    if (timer >= 16'(RESET_CYCLES - 1) && cmp_s) begin
+                    if (timer >= TIMER_WIDTH'(RESET_CYCLES - 1) && cmp_s) begin
                         state    <= RUN;
                         ramp_rst <= 1'b0;
                         ramp_run_q <= 1'b1;
                         count    <= 9'd1;
-                    end else if (timer >= 16'(RESET_TIMEOUT)) begin
+                    end else if (timer >= TIMER_WIDTH'(RESET_TIMEOUT)) begin
                         // empty conversion: CMP never rose
                         state    <= LATCH;
                         ramp_rst <= 1'b0;
