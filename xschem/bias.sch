@@ -199,7 +199,7 @@ C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=C9 model=cparasitic C=10f spicepr
 C {lab_pin.sym} 600 1170 0 0 {name=l121 lab=ib_dac}
 C {lab_pin.sym} 600 1230 0 0 {name=l122 lab=vss}
 T {PTAT step below the ladder tap} 0 1400 0 0 0.15 0.15 {}
-T {VRST = tap - n UT ln(5/4), so the gap in codes holds over corners where a resistive gap scales with R C} 0 1440 0 0 0.15 0.15 {}
+T {VRST = tap - n UT ln(5/4). The gap is about 27 uV/K plus about 3.3 mV that follows rppd, so it tracks temperature and the resistor corner but not the capacitor corner. It holds 4.1 to 4.2 codes at the corners only because slow caps come with -20 C and fast caps with 70 C.} 0 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1550 0 0 {name=MP8 l=16u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1580 0 0 {name=l123 lab=vsh}
 C {lab_pin.sym} -20 1550 0 0 {name=l124 lab=pg}
