@@ -276,6 +276,28 @@ Degeneration moved the track offset
    pedestal's centring counts it. The loop's margin fell from 50.0 to
    47.0 deg at ff.
 
+Hold loop margin lost to the channel's loads
+   The hold loop bench loaded the held net with the comparator alone and
+   drove the input from 1 kOhm. With the front end's 10 fF on the held net,
+   20 fF on the comparator output and the CSA and shaper driving the input
+   (about 400 kOhm with an effective 300 fF at their baseline), the margin
+   fell to 47.53, 48.77 and 45.27 deg at tt, ss and ff (loop_hold bench,
+   branch fix-hold-loop). The load pair's degeneration had raised the
+   mirror node's impedance and lowered its pole. A 150 fF cap_cmim across
+   each degeneration resistor gives 50.64, 52.51 and 47.75 deg, and the
+   resistors still set the offset at DC. 100 fF would give 47.20 deg at ff
+   and a larger dominant capacitor stopped near 47 deg.
+
+Memory of a hold in the bypass capacitors
+   Through WAIT the input pair is switched fully to one side, so the two
+   degeneration nodes sit about 0.6 V apart, and the bypass capacitors keep
+   that imbalance for about 15 ns after PEAK falls. The undershoot after an
+   ordinary hold grew from 313, 345 and 274 mV to 328, 362 and 287 mV at
+   tt, ss and ff, and after a twice full-scale hold from 309, 348 and
+   271 mV to 325, 368 and 283 mV, with the return within 1 mV at 0.62,
+   0.71 and 0.57 us (hold bench, overload figures). The undershoot itself
+   waits for the control's overload findings.
+
 Comparator
 ----------
 
@@ -385,6 +407,13 @@ Ramp's bias line forced by the benches
    diode, and the ENC and INL at tt moved by under 0.1 e and 0.001%
    (noise and linearity benches).
 
+Loop benches without the channel's loads
+   The CSA and shaper loop benches carried a 100 fF stand-in load and the
+   ramp's a PMOS stand-in for the comparator. They now carry the channel's
+   wire loads, the baseline DAC at BL = 16, the peak hold in track and the
+   real comparator. Each margin moved by under 0.1 deg (loop_csa,
+   loop_shaper and loop_ramp benches, tt, ss and ff).
+
 Channel
 -------
 
@@ -463,3 +492,26 @@ Idle threshold a code higher (open)
    and 0.15 fC fires at every corner (threshold bench), but with about
    0.1 to 0.6 code to spare. The half-cycle release and the re-centred
    OFFSET of the control's review findings are the fix.
+
+Holder slower away from the corner pairing
+   The holder's time constant scales as its capacitor times UT over its
+   tail current, and the corners pair slow capacitors with -20 C. The
+   shaper bench gives 167.4 us at ss with slow passives at 70 C, and
+   172.7 us with fast resistors and slow capacitors at 70 C (hand runs of
+   the generated deck with the .lib and .temp lines changed), where the
+   0.64 ms SETTLE is 3.7 time constants. SETTLE_CYCLES is now 44000
+   (0.88 ms, 5.1 of the slowest).
+
+Start from an empty holder and a timer that could wrap
+   After power-up the holder's capacitor is empty, and the shaper reaches
+   its baseline up to 15.7 ms later (startup bench, fast transistors with
+   fast resistors and slow capacitors at 70 C and 3.6 V, by hand), while
+   the control searched 0.64 ms after reset. Its timer was 16 bits with a
+   cast that would have cut any count above 65535 without a warning. The
+   control now waits START_CYCLES = 1000000 (20 ms) after reset and
+   SETTLE_CYCLES after a trim change. Every timer's width follows from its
+   largest parameter, and the control stops at elaboration when a
+   parameter does not fit (Icarus, Verilator and Yosys each stop on a
+   wrong value). The logic bench runs the product's start count of 70000
+   cycles to the exact cycle. The cold fast-transistor point with slow
+   passives stopped with "timestep too small" and is not measured.

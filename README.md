@@ -62,7 +62,7 @@ Over the six locked mismatch samples at tt the untrimmed pedestal is 5.94 to 8.1
 
 The idle threshold rose by about a code from the 4.0 to 4.4 codes of the earlier circuits. The two searches of the transistor benches quantise it to whole cycles, and the fractional phase of the crossing moved with the reset level. The robust search of the plan (half-cycle release on every other search) and a re-centred OFFSET are still to come with the control's review findings.
 
-After power-up the CSA settles within about 0.75 ms, and the shaper output reaches its baseline within about 13 ms, because the baseline holder's capacitor starts empty. Hold RST_N low, or discard conversions, for 20 ms after the supplies are up.
+After power-up the CSA settles within about 0.75 ms, and the shaper output reaches its baseline within about 13 ms, because the baseline holder's capacitor starts empty. The control waits 20 ms after reset (START_CYCLES) before its first search.
 
 ## 3 Running it
 
@@ -131,7 +131,7 @@ The conversion control (`rtl/conversion_control.sv`) runs on CLK. CMP and FORCE 
 
 | State | Outputs | Next |
 |---|---|---|
-| SETTLE | peak hold tracking, ramp stopped, BUSY | after SETTLE_CYCLES, to SEARCH |
+| SETTLE | peak hold tracking, ramp stopped, BUSY | after START_CYCLES from reset or SETTLE_CYCLES from a trim change, to SEARCH |
 | SEARCH | ramp reset for at least 16 cycles until CMP is high, then released and counted until CMP falls, N_SEARCH times | spread within SPREAD counts and no time-out: PARK, else SEARCH again |
 | PARK | ramp reset for exactly 16 cycles, then run for N_T half cycles, whatever CMP does | IDLE |
 | IDLE | ramp parked at the threshold, BUSY low unless FORCE is pending | trim change: SETTLE; FORCE: WAIT; refresh due: SEARCH; CMP high: WAIT |
@@ -148,7 +148,8 @@ The parameters are set as below in the product and in the transistor benches, wh
 |---|---|---|
 | WAIT_CYCLES | 290 | 290 |
 | N_SEARCH | 16 | 2 |
-| SETTLE_CYCLES | 32000 (0.64 ms, five holder time constants at ff) | 0 |
+| START_CYCLES | 1000000 (20 ms, the holder charging from empty, 15.7 ms at the slowest point, with 27% margin) | 0 |
+| SETTLE_CYCLES | 44000 (0.88 ms, five holder time constants at the slowest point, 172.7 us) | 0 |
 | REFRESH_CYCLES | 50000 (1 ms) | 2000 (40 us) |
 | SPREAD, OFFSET | 8, 3 | 8, 3 |
 | RESET_TIMEOUT, SEARCH_TIMEOUT | 64, 64 | 64, 64 |
@@ -156,7 +157,7 @@ The parameters are set as below in the product and in the transistor benches, wh
 
 ## 7 Trim
 
-BL moves the baseline holder's target by half a code a step, and SLOPE sets the ramp current to 1 + (SLOPE - 8) x 1.5% of nominal, which covers -12% to +10.5%. The step is bounded by the gain row: half a step at the lowest setting, with the step's DNL and the model's gain error, must stay inside 1.5%. The pedestal is found with forced conversions by a binary search of BL, in which a code of 0 counts as below target, and SLOPE is chosen from 1 fC and 5 fC injections so that (C5 - C1)/4 is closest to 36. Every step waits for VALID with a time-out and one retry. The procedure on the real-number model is not built yet.
+BL moves the baseline holder's target by half a code a step, and SLOPE sets the ramp current to 1 + (SLOPE - 8) x 1.5% of nominal, which covers -12% to +10.5%. The step is bounded by the gain row: half a step at the lowest setting, with the step's DNL and the model's gain error, must stay inside 1.5%. The pedestal is found with forced conversions by a binary search of BL, in which a code of 0 counts as below target, and SLOPE is chosen from 1 fC and 5 fC injections so that (C5 - C1)/4 is closest to 36. After reset the control waits START_CYCLES, the holder charging from an empty capacitor at the slowest point of the range, and after every change of BL or SLOPE it waits SETTLE_CYCLES, five of the holder's slowest time constants, so the first FORCE after reset needs a time-out above 20 ms and each later one above 0.88 ms. Every step waits for VALID with a time-out and one retry. The procedure on the real-number model is not built yet.
 
 ## 8 Files
 
