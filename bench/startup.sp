@@ -49,11 +49,11 @@ xstuck vdda_s vddd_s vss in_s inj_s ibias_s ishape_s peak_h_s peak_hb_s ramp_s c
 +      vrst_tap_s ib_ramp_s vdda_s vss vss vss vss front_end
 xramp_load_s ib_ramp_s ib_ramp_s vss vss sg13_hv_nmos w=80u l=16u ng=10
 
-* The state that a failed operating point left, held only while the
-* operating point is found. Where that hold does not converge (ss) the
-* transient op starts the copy from a nearby stalled state instead, so the
-* start values are printed.
-.ic v(in_s)=0.7 v(xstuck.csa_out)={vdd} v(xstuck.shaper_out)=2.9
+* The stall is a CSA latched at VDDA with the baseline holder's capacitor
+* (vh) still empty, as a failed power-up leaves them. These nodes are held
+* only while the operating point is found, so the shaper output starts at
+* its top and the holder has to recover from its rail.
+.ic v(in_s)=0.7 v(xstuck.csa_out)={vdd} v(xstuck.xshaper.vh)=0
 
 * ----------------------------------------------------------------------------
 * measurements

@@ -354,6 +354,14 @@ C {lab_pin.sym} 2060 2200 0 0 {name=l406 lab=vcp}
 C {lab_pin.sym} 2100 2230 0 0 {name=l407 lab=out}
 C {lab_pin.sym} 2100 2200 0 0 {name=l408 lab=vdda}
 T {cascode, the source's drain no longer follows out} 2040 2250 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2340 2200 0 0 {name=O15 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 2170 0 0 {name=l421 lab=out}
+C {lab_pin.sym} 2320 2200 0 0 {name=l422 lab=vcp}
+C {lab_pin.sym} 2360 2230 0 0 {name=l423 lab=vss}
+C {lab_pin.sym} 2360 2200 0 0 {name=l424 lab=vdda}
+T {top clamp, 20/1 um: 0.1 nA at 2.4 V at ss} 2300 2250 0 0 0 0.2 0.2 {}
+T {The clamp holds a stalled output about 0.3 V below VDDA (2.68 V at ss), inside the peak hold's input range.
+Above that the hold's pair carries femtoamperes and its operating point is lost at ss.} 2300 2290 0 0 0 0.2 0.2 {}
 T {baseline trim} 0 2350 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2460 0 0 {name=T1 l=16u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l239 lab=bladj}
