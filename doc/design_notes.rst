@@ -118,6 +118,26 @@ Gain spread from the pole-zero path
    later, 1.14 us at tt and 1.27 us at ss (linearity bench), and the INL
    at tt rose from 0.28% to 0.52%.
 
+Feedback MOS of four units (open)
+   A single feedback MOS against eight copies keeps its own current spread
+   in the pole-zero ratio. Four 0.5/20 um units, two pairs in series, were
+   tried on branch dr47-feedback-units, which is not merged. With every
+   unit's well on the output, as the copies have it, the noise, loop_csa
+   and spread benches at tt found no operating point (Newton ended with
+   the output at ground), although a power-up transient reached the right
+   state. Wells on the input side solved, but the copies' wells then sat
+   on x and the noise and shaper benches lost their operating point. With
+   every well on VDDA the operating point solved, but the stack against
+   single copies left a baseline shift of -3.67 codes at tt (shaper
+   bench), since the stack's middle node makes its transient differ from
+   one device's. With each copy built of four units in the same form the
+   shift was 0.035 code, the ENC 237 e and the INL 0.64% at tt. The start-up
+   bench then stopped with "timestep too small" near 9 ms at tt and ss,
+   which one middle node for the feedback MOS and one for all the copies
+   cleared, and with the shaper's stall clamp added the linearity bench at
+   ss lost its operating point and started from a stalled state. The
+   single feedback MOS stays until the stack solves in every bench.
+
 Shaper
 ------
 
@@ -194,6 +214,22 @@ Output stage gain
 PMOS bias line
    At 1 um length the PMOS bias line ran 35% high, and it was moved to
    2 um.
+
+No operating point for a stalled CSA at ss
+   The start-up bench held its stalled copy with the shaper output at
+   2.9 V, and at ss no operating point was found, so the copy began from
+   the transient fallback with the CSA at ground, not stalled. The peak
+   hold has no findable operating point at ss once its input is above
+   about 2.73 V: its tail sits at VDDA and the pair carries only
+   femtoamperes, so the drive node is set by leakage. A real stall (CSA at
+   VDDA, holder capacitor empty) puts the shaper output at 2.92 V at ss. A
+   20/1 um PMOS from the shaper output to ground, gated from the stage's
+   cascode bias, now holds a stalled output at 2.68, 2.95 and 3.21 V at ss,
+   tt and ff, and takes 0.1 nA at 2.4 V at ss, so twice full scale is left
+   alone. It moves the gain by 0.12 to 0.16% and the peak by 3 to 4 ns
+   (shaper and linearity benches). A clamp inside the peak hold solved the
+   operating point but held 2.3 V with 669 mV of error. The bench now holds
+   the real stall, with the holder's capacitor empty.
 
 Peak hold
 ---------

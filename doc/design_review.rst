@@ -332,3 +332,78 @@ The table below lists each finding with its failing case.
      - moderate
      - LATCH drops PEAK at once and PARK waits RETURN cycles.
      - not built yet, under logic
+   * - DR-46
+     - The hold loop bench left out the front end's 10 fF on the held net,
+       which took the margin at ff to 45.71 deg.
+     - serious
+     - Every loop bench carries the channel's loads, and 150 fF across each
+       load degeneration resistor restores the hold loop's margin.
+     - loop_hold (row stability_hold, 47.75 deg at ff with the loads);
+       loop_csa, loop_shaper and loop_ramp with the channel's loads; the
+       crossings under crossings
+   * - DR-47
+     - One feedback MOS against eight copies kept its own 4% of current spread
+       in the pole-zero ratio.
+     - serious
+     - The feedback MOS is four units, two pairs in series with one middle
+       node, and each copy is four units in the same form.
+     - spread (rows spread_gain_sigma and spread_pedestal_sigma); make spread,
+       recorded in doc/mismatch.rst
+   * - DR-48
+     - The transconductors' output ratios rest on threshold against length and
+       move with the corner.
+     - moderate
+     - Each output built from its own diode's units.
+     - not done, under the ENC's next attempt (nyapeakslope:spec:enc)
+   * - DR-49
+     - The reset gap tracks the ramp's code only through the corner pairing,
+       and the pairing hid the holder's slowest time constant.
+     - moderate
+     - SETTLE set from the slowest holder time constant over the range, and the
+       label beside the PTAT step says what it tracks.
+     - shaper, by hand at slow capacitors and 70 C (doc/design_notes.rst); the
+       spread and shaper benches at the crossings under crossings
+   * - DR-50
+     - The ENC at 10 pF is led by the CSA input device's parasitic terms and
+       the shaper's output devices.
+     - serious
+     - The next ENC attempt aims at those devices, and the layout script takes
+       the input device's size from values at its top.
+     - not done, under the ENC's next attempt (nyapeakslope:spec:enc) and
+       layout
+   * - DR-51
+     - SETTLE after reset did not cover the holder's start from empty, and a
+       longer SETTLE would have wrapped the 16-bit timer.
+     - serious
+     - START_CYCLES after reset, timers sized from their parameters, and a
+       check at elaboration.
+     - logic (a start count of 70000 cycles to the exact cycle); startup (the
+       start from empty against the count)
+   * - DR-52
+     - The CSA input device cannot be resized alone, since the first shaper
+       stage's input copies it.
+     - serious
+     - The input device and its copies change together, with the level of x
+       printed against the CSA input.
+     - not done, under the ENC's next attempt (nyapeakslope:spec:enc)
+   * - DR-53
+     - A stack of units with the source-side well on the middle node changes Rf
+       by about 9% against the copies at 100 pA.
+     - moderate
+     - Every unit's well on one node shared with the copies (VDDA in the
+       attempt), so the stack acts as one device.
+     - with DR-47, open under spread_thirty; the channel's code_6fc at 0
+       and 100 pA stands for the single device
+   * - DR-54
+     - Capacitors across the load degeneration give the peak hold a memory of
+       each hold.
+     - moderate
+     - The smallest bypass that restores the margin (150 fF), with the return
+       measured again.
+     - hold (overload_undershoot_mv and overload_return_us at every corner)
+   * - DR-55
+     - The hold loop bench drove its input from 1 kOhm, not the shaper's
+       output.
+     - moderate
+     - loop_hold is driven by the CSA and shaper themselves.
+     - loop_hold at every corner; the crossings under crossings
