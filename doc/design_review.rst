@@ -361,7 +361,8 @@ The table below lists each finding with its failing case.
      - moderate
      - SETTLE set from the slowest holder time constant over the range, and the
        label beside the PTAT step says what it tracks.
-     - shaper, by hand at slow capacitors and 70 C (doc/design_notes.rst); the
+     - shaper, by hand at slow capacitors and 70 C (Design notes, Holder
+       slower away from the corner pairing); the
        spread and shaper benches at the crossings under crossings
    * - DR-50
      - The ENC at 10 pF is led by the CSA input device's parasitic terms and
