@@ -27,42 +27,44 @@ The analog blocks run on VDDA (3.0 to 3.6 V) and the control on VDDD (1.08 to 1.
 
 ## 2 Results
 
-The figures below are schematic figures, since no layout is extracted yet. They come from the whole sign-off run of 2026-12-23 (`.ci/run` on a clean clone of commit 77a40c0) at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The limit column gives the specification's limit, or the project's own where the specification has none. Of the 2.61 mW, 0.21 mW is the control as kit cells at transistor level without its routed clock tree (4.13 pJ a cycle while waiting, 4.33 pJ while counting, weighted by the counting cycles of the window).
+The figures below are schematic figures, since no layout is extracted yet. They come from the whole sign-off run of 2026-12-23 (`.ci/run` on a clean clone of commit e605531) at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The limit column gives the specification's limit, or the project's own where the specification has none. Of the 2.59 mW, 0.19 mW is the control as kit cells at transistor level without its routed clock tree (3.81 pJ a cycle while waiting, 3.98 pJ while counting, weighted by the counting cycles of the window).
 
 | Figure | tt | ss | ff | Bench | Limit |
 |---|---|---|---|---|---|
-| Code of a 6 fC event, 0 and 100 pA, BL = 16, SLOPE = 8 | 221, 222 | 232, 232 | 212, 213 | channel | 194 to 254 |
-| Hit to valid code, 6 fC, 100 pA | 10.97 us | 11.17 us | 10.77 us | channel | 12 us at ss |
+| Code of a 6 fC event, 0 and 100 pA, BL = 16, SLOPE = 8 | 221, 221 | 231, 232 | 212, 212 | channel | 194 to 254 |
+| Hit to valid code, 6 fC, 100 pA | 10.95 us | 11.17 us | 10.75 us | channel | 12 us at ss |
 | Forced conversion, untrimmed | 8 | 8 | 8 | channel | 8 ± 3 after trim |
 | Idle threshold above the held baseline | 5.03 codes | 5.31 codes | 4.84 codes | channel | |
 | 0.08 fC fires, 0.15 fC fires | no, yes | no, yes | no, yes | threshold | no, yes |
 | BUSY falls after a conversion | 0.54 us | 0.54 us | 0.54 us | channel | |
-| Untrimmed pedestal, fractional | 7.75 | 7.49 | 7.93 | trimmed | 1.5 to 15 (BL range) |
-| Untrimmed gain | 35.81 codes/fC | 37.53 codes/fC | 34.06 codes/fC | trimmed | 32.76 to 38.70 (SLOPE range) |
-| ENC, 10 pF, 100 pA, .noise estimate | 237 e | 223 e | 258 e | noise | 250 e rms |
+| Untrimmed pedestal, fractional | 7.75 | 7.50 | 7.93 | trimmed | 1.5 to 15 (BL range) |
+| Untrimmed gain | 35.77 codes/fC | 37.49 codes/fC | 34.01 codes/fC | trimmed | 32.76 to 38.70 (SLOPE range) |
+| ENC, 10 pF, 100 pA, .noise estimate | 237 e | 222 e | 257 e | noise | 250 e rms |
 | Held-peak INL, 0.25 to 6 fC | 0.52% | 0.32% | 0.29% | linearity | 1% |
-| Held gain | 98.1 mV/fC | 93.5 mV/fC | 104.6 mV/fC | linearity | |
-| Peak time, 0.25 and 6 fC | 1.141, 1.148 us | 1.274, 1.274 us | 1.023, 1.041 us | linearity | |
+| Held gain | 98.0 mV/fC | 93.3 mV/fC | 104.5 mV/fC | linearity | |
+| Peak time, 0.25 and 6 fC | 1.145, 1.152 us | 1.278, 1.278 us | 1.026, 1.044 us | linearity | |
 | Baseline shift 11 us after 6 fC | 0.03 code | 0.07 code | 0.00 code | shaper | 0.5 code |
 | Holder time constant | 118.5 us | 105.2 us | 125.8 us | shaper | |
-| CSA A0 times beta | 445 | 496 | 329 | loop_csa | 100 |
-| CSA loop phase margin | 86.3 deg | 86.0 deg | 86.5 deg | loop_csa | 60 deg |
+| CSA A0 times beta | 448 | 499 | 331 | loop_csa | 100 |
+| CSA loop phase margin | 86.4 deg | 86.1 deg | 86.6 deg | loop_csa | 60 deg |
 | Shaper loops, least phase margin | 85.2 deg | 86.0 deg | 84.1 deg | loop_shaper | 45 deg |
-| Peak hold loop phase margin | 49.1 deg | 50.6 deg | 46.7 deg | loop_hold | 45 deg |
+| Peak hold loop phase margin, channel loads and source | 50.7 deg | 52.6 deg | 47.8 deg | loop_hold | 45 deg |
+| Held node undershoot after an ordinary hold, after twice full scale | 328, 325 mV | 362, 367 mV | 287, 283 mV | hold | |
+| Return within 1 mV after twice full scale | 0.62 us | 0.71 us | 0.57 us | hold | |
 | VRST buffer phase margin | 76.3 deg | 76.8 deg | 75.6 deg | loop_ramp | 45 deg |
 | Comparator delay on the ramp | 39.3 ns | 36.7 to 36.8 ns | 41.5 ns | comparator | 30 to 50 ns |
 | SLOPE step | 1.500% | 1.503% | 1.496% | ramp | 1.38% to 1.62% |
-| CSA settled after power-up, after a stall | 0.71, 0.69 ms | 0.73, 0.73 ms | 0.71, 0.71 ms | startup | 2 ms |
-| Shaper at its baseline after power-up, after a stall | 9.1, 10.9 ms | 10.4, 10.3 ms | 7.7, 12.9 ms | startup | 20 ms |
-| Power from both supplies and the references | 2.61 mW | | | power | 3 mW |
+| CSA settled after power-up, after a stall | 0.70, 0.68 ms | 0.72, 0.70 ms | 0.71, 0.71 ms | startup | 2 ms |
+| Shaper at its baseline after power-up, after a stall | 9.1, 9.2 ms | 10.1, 10.2 ms | 7.7, 7.8 ms | startup | 20 ms |
+| Power from both supplies and the references | 2.59 mW | | | power | 3 mW |
 
-The ENC meets 250 e rms at tt and ss but not at ff, and the stretch goal of 160 e nowhere. The gain and pedestal after trim, the model's agreement and the mismatch rows after trim need the real-number model and its trim procedure, which are not built yet. Every row not met and every part not built yet stands in `signoff/pending` with its reason, and CI prints that list.
+The ENC meets 250 e rms at tt and ss but not at ff, and the stretch goal of 160 e nowhere. Over the six locked mismatch samples the untrimmed pedestal's sigma is 1.57 codes against the project's 1.5, which stays open. The gain and pedestal after trim, the model's agreement and the mismatch rows after trim need the real-number model and its trim procedure, which are not built yet. Every row not met and every part not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-Over the six locked mismatch samples at tt the untrimmed pedestal is 5.94 to 8.18 codes and the untrimmed gain 35.39 to 35.99 codes/fC (trimmed bench, same run), each with at least two steps of BL and SLOPE to spare. The thirty-sample run of `make spread` at commit 77a40c0 gives a pedestal sigma of 1.53 codes and a gain sigma of 1.26%, against budgets of 1.5 codes and 1.25% (doc/mismatch.rst).
+Over the six locked mismatch samples at tt the untrimmed pedestal is 4.45 to 8.85 codes and the untrimmed gain 35.28 to 35.97 codes/fC (trimmed bench, same run), each with at least two steps of BL and SLOPE to spare. The peak hold's bypass capacitors and the shaper's stall clamp added devices, and since each sample draws its devices in netlist order, these six are other chips than those of the earlier runs. The thirty-sample run of `make spread` at commit 77a40c0 gives a pedestal sigma of 1.53 codes and a gain sigma of 1.26%, against budgets of 1.5 codes and 1.25% (doc/mismatch.rst).
 
 The idle threshold rose by about a code from the 4.0 to 4.4 codes of the earlier circuits. The two searches of the transistor benches quantise it to whole cycles, and the fractional phase of the crossing moved with the reset level. The robust search of the plan (half-cycle release on every other search) and a re-centred OFFSET are still to come with the control's review findings.
 
-After power-up the CSA settles within about 0.75 ms, and the shaper output reaches its baseline within about 13 ms, because the baseline holder's capacitor starts empty. The control waits 20 ms after reset (START_CYCLES) before its first search.
+After power-up the CSA settles within about 0.75 ms, and the shaper output reaches its baseline within about 10 ms at the corners and 15.7 ms at the slowest point found (fast transistors, fast resistors and slow capacitors at 70 C), because the baseline holder's capacitor starts empty. A stalled CSA with an empty holder recovers as fast, since a small clamp holds the shaper output below the peak hold's input limit. The control waits 20 ms after reset (START_CYCLES) before its first search.
 
 ## 3 Running it
 
@@ -84,24 +86,24 @@ The mismatch spread before trim is run outside CI over thirty fixed-seed samples
 
 ## 4 Run time
 
-The whole run of `.ci/run` on a clean clone of commit 77a40c0, with an empty HOME, took 29 minutes of wall time on the 8 cores of this machine on 2026-12-23, of which the sign-off took 1735 s, and 197 minutes of user CPU time. That is above the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes, so the CPU budget stays open in `signoff/pending`. The whole-channel decks (channel and threshold) are 60% of it.
+The whole run of `.ci/run` on a clean clone of commit e605531, with an empty HOME and no other work on the machine, took 29 minutes of wall time on the 8 cores of this machine on 2026-12-23, of which the sign-off took 1748 s, and 194 minutes of user CPU time. That is above the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes, so the CPU budget stays open in `signoff/pending`. The whole-channel decks (channel and threshold) are 60% of it.
 
-The table below gives the time of each bench in that run, as the sum over its runs of the time from each run's deck to the last line of its log. Every core was busy for most of the run, and with two threads to a core a run takes longer than it would alone, so these are upper figures. The power bench runs its two decks at once, so its CPU time is about twice the figure given. The whole-channel decks use trap at a tolerance of 1e-3, and the trimmed bench is a chain driven by the control's sequence, which together cut the sign-off from about six CPU hours (doc/design_notes.rst).
+The table below gives the time of each bench in that run, as the sum over its runs of the time from each run's deck to the last line of its log. The machine has 8 hardware threads, every one was busy for most of the run, and with two threads to a core a run takes longer than it would alone, so these are upper figures. The power bench runs its two decks at once, so its CPU time is about twice the figure given. The whole-channel decks use trap at a tolerance of 1e-3, and the trimmed bench is a chain driven by the control's sequence, which together cut the sign-off from about six CPU hours (doc/design_notes.rst).
 
 | Bench | Runs | Simulated | Minutes in the run | Plan's allotment |
 |---|---|---|---|---|
-| channel, whole channel with d_cosim | 6 | 23.5 us | 90.4 (11.8 to 21.7 a run) | 50 |
-| threshold, whole channel | 3 | 16.5 us | 28.2 (7.5 to 13.3 a run) | 30 |
-| trimmed, chain on the control's sequence | 9 | 52.1 us | 22.0 | 27 |
-| power, channel and control at transistor level | 1 | 22.5 us and 630 ns | 20.8 | 16 |
-| flow, OpenROAD to routing | 1 | | 12.3 | 10 |
-| spread, short chain, six samples | 6 | 18.6 us | 11.9 | |
-| linearity | 3 | 66 us of the chain | 3.6 | |
-| startup, two front ends | 3 | 50 ms | 3.3 | |
-| shaper | 3 | | 2.3 | |
-| noise | 3 | .noise and 7 us | 1.3 | |
-| ramp, loops, hold, comparator, level_up, baseline_dac, logic | 28 | | 1.9 | |
-| Total | 66 | | 197.9 | 160 |
+| channel, whole channel with d_cosim | 6 | 23.5 us | 91.1 (11.9 to 22.5 a run) | 50 |
+| threshold, whole channel | 3 | 16.5 us | 26.5 (6.5 to 13.4 a run) | 30 |
+| trimmed, chain on the control's sequence | 9 | 52.1 us | 22.8 | 27 |
+| power, channel and control at transistor level | 1 | 22.5 us and 630 ns | 19.9 | 16 |
+| flow, OpenROAD to routing | 1 | | 10.8 | 10 |
+| spread, short chain, six samples | 6 | 18.6 us | 9.5 | |
+| linearity | 3 | 66 us of the chain | 4.0 | |
+| startup, two front ends | 3 | 50 ms | 2.4 | |
+| shaper | 3 | | 2.0 | |
+| noise | 3 | .noise and 7 us | 1.4 | |
+| ramp, loops, hold, comparator, level_up, baseline_dac, logic | 28 | | 3.9 | |
+| Total | 66 | | 194.3 | 160 |
 
 ## 5 Pins
 
