@@ -136,7 +136,8 @@ Feedback MOS of four units (open)
    which one middle node for the feedback MOS and one for all the copies
    cleared, and with the shaper's stall clamp added the linearity bench at
    ss lost its operating point and started from a stalled state. The
-   single feedback MOS stays until the stack solves in every bench.
+   replica kept its well on fb. The single feedback MOS stays until the
+   stack solves in every bench.
 
 Shaper
 ------

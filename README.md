@@ -60,7 +60,7 @@ The figures below are schematic figures, since no layout is extracted yet. They 
 
 The ENC meets 250 e rms at tt and ss but not at ff, and the stretch goal of 160 e nowhere. Over the six locked mismatch samples the untrimmed pedestal's sigma is 1.57 codes against the project's 1.5, which stays open. The gain and pedestal after trim, the model's agreement and the mismatch rows after trim need the real-number model and its trim procedure, which are not built yet. Every row not met and every part not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-Over the six locked mismatch samples at tt the untrimmed pedestal is 4.45 to 8.85 codes and the untrimmed gain 35.28 to 35.97 codes/fC (trimmed bench, same run), each with at least two steps of BL and SLOPE to spare. The peak hold's bypass capacitors and the shaper's stall clamp added devices, and since each sample draws its devices in netlist order, these six are other chips than those of the earlier runs. The thirty-sample run of `make spread` at commit 77a40c0 gives a pedestal sigma of 1.53 codes and a gain sigma of 1.26%, against budgets of 1.5 codes and 1.25% (doc/mismatch.rst).
+Over the six locked mismatch samples at tt the untrimmed pedestal is 4.45 to 8.85 codes and the untrimmed gain 35.28 to 35.97 codes/fC (trimmed bench, same run), each with at least two steps of BL and SLOPE to spare. The peak hold's bypass capacitors and the shaper's stall clamp added devices, and since each sample draws its devices in netlist order, these six are other chips than those of the earlier runs. The thirty-sample run of `make spread` at commit 6c637c4 gives a pedestal sigma of 1.61 codes and a gain sigma of 1.32%, against budgets of 1.5 codes and 1.25%, and at commit 77a40c0 it gave 1.53 codes and 1.26% on other draws (doc/mismatch.rst).
 
 The idle threshold rose by about a code from the 4.0 to 4.4 codes of the earlier circuits. The two searches of the transistor benches quantise it to whole cycles, and the fractional phase of the crossing moved with the reset level. The robust search of the plan (half-cycle release on every other search) and a re-centred OFFSET are still to come with the control's review findings.
 
