@@ -45,32 +45,11 @@ vpeakb peakb  0      pwl(0 {vdd}  1.0u {vdd}  1.002u 0  2.2u 0  2.202u {vdd}
 * ----------------------------------------------------------------------------
 * overload: a second copy holds twice full scale
 * ----------------------------------------------------------------------------
-* Full scale is about 0.85 V above VRST at the held node, so the ordinary
-* pulse is scaled to peak 1.7 V above the baseline, at 3 us. Hold is asserted
-* 107 ns after the pulse starts and released at 14 us, when the input is back
-* at the baseline.
-vin2    src2   0      pwl(0 0.7
-+ 2.0000u 0.70000  2.1000u 0.80285  2.2000u 1.03681  2.3000u 1.32044  2.4000u 1.60306
-+ 2.5000u 1.85528  2.6000u 2.06204  2.7000u 2.21782  2.8000u 2.32310  2.9000u 2.38187
-+ 3.0000u 2.40000  3.1000u 2.38413  3.2000u 2.34095  3.3000u 2.27673  3.4000u 2.19717
-+ 3.5000u 2.10713  3.6000u 2.01081  3.7000u 1.91153  3.8000u 1.81205  3.9000u 1.71443
-+ 4.0000u 1.62027  4.1000u 1.53068  4.2000u 1.44643  4.3000u 1.36795  4.4000u 1.29545
-+ 4.5000u 1.22900  4.6000u 1.16844  4.7000u 1.11359  4.8000u 1.06416  4.9000u 1.01983
-+ 5.0000u 0.98022  5.1000u 0.94499  5.2000u 0.91373  5.3000u 0.88609  5.4000u 0.86173
-+ 5.5000u 0.84031  5.6000u 0.82155  5.7000u 0.80512  5.8000u 0.79078  5.9000u 0.77829
-+ 6.0000u 0.76743  6.1000u 0.75799  6.2000u 0.74983  6.3000u 0.74276  6.4000u 0.73666
-+ 6.5000u 0.73139  6.6000u 0.72686  6.7000u 0.72295  6.8000u 0.71959  6.9000u 0.71672
-+ 7.0000u 0.71426  7.1000u 0.71213  7.2000u 0.71033  7.3000u 0.70880  7.4000u 0.70748
-+ 7.5000u 0.70635  7.6000u 0.70538  7.7000u 0.70457  7.8000u 0.70387  7.9000u 0.70327
-+ 8.0000u 0.70278  8.1000u 0.70236  8.2000u 0.70200  8.3000u 0.70168  8.4000u 0.70142
-+ 8.5000u 0.70119  8.6000u 0.70102  8.7000u 0.70085  8.8000u 0.70072  8.9000u 0.70062
-+ 9.0000u 0.70051  9.1000u 0.70043  9.2000u 0.70036  9.3000u 0.70030  9.4000u 0.70025
-+ 9.5000u 0.70021  9.6000u 0.70019  9.7000u 0.70015  9.8000u 0.70013  9.9000u 0.70011
-+ 10.0000u 0.70009
-+ 32u 0.7)
+* The ordinary pulse, scaled 2.125 times to peak 1.7 V above the baseline
+* (twice full scale at the held node), shares the ordinary copy's hold from
+* 10.109 us to 30 us. The steps before 9.5 us are left out.
+bsrc2   src2   0      v = 0.7 + 2.125 * (v(src) - 0.7) * (time > 9.5u)
 rin2    src2   in2    1k
-vpeak2  peak2  0      pwl(0 0  2.107u 0  2.109u {vdd}  14u {vdd}  14.002u 0)
-vpeakb2 peakb2 0      pwl(0 {vdd}  2.107u {vdd}  2.109u 0  14u 0  14.002u {vdd})
 ibh2    vdda   ib_h2  10u
 ibc2    vdda   ib_c2  10u
 
@@ -83,7 +62,7 @@ xcmp    out ramp cmp vdda vddd 0 ib_c comparator
 xw_out  out    0      cparasitic C=10f
 xw_cmp  cmp    0      cparasitic C=20f
 
-xdut2   in2 out2 peak2 peakb2 vdda 0 ib_h2 peak_hold
+xdut2   in2 out2 peak peakb vdda 0 ib_h2 peak_hold
 xcmp2   out2 ramp cmp2 vdda vddd 0 ib_c2 comparator
 xw_out2 out2   0      cparasitic C=10f
 xw_cmp2 cmp2   0      cparasitic C=20f
@@ -130,15 +109,15 @@ echo "idd_ua = $&idd_ua"
 echo "hold_step_mv = $&hold_step_mv"
 
 * overload: undershoot and the last time out2 is more than 1 mV off
-meas tran base2   find v(out2) at=1.9u
-meas tran held_ov find v(out2) at=13.9u
-meas tran floor2  min  v(out2) from=14u to=32u
+meas tran base2   find v(out2) at=9.9u
+meas tran held_ov find v(out2) at=29.9u
+meas tran floor2  min  v(out2) from=30u to=32u
 let off_mv = abs(v(out2) - base2)*1000
-let late = (off_mv gt 1)*(time gt 14u)*time
+let late = (off_mv gt 1)*(time gt 30u)*time
 let last_off = vecmax(late)
 let overload_held_v        = held_ov
 let overload_undershoot_mv = (base2 - floor2)*1000
-let overload_return_us     = (last_off - 14u)*1e6
+let overload_return_us     = (last_off - 30u)*1e6
 echo "overload_held_v = $&overload_held_v"
 echo "overload_undershoot_mv = $&overload_undershoot_mv"
 echo "overload_return_us = $&overload_return_us"

@@ -21,7 +21,9 @@ ishape  vdda    ishape  10u
 vladder ladder  0       0.7
 rladder ladder  vbl     70k
 cladder vbl     0       10p
-ibl     vdda    bladj   0
+ibd     vdda    ib_d    10u
+vbl4    bl4     0       {vdd}
+vbl0    bl0     0       0
 vpeak   peak    0       0
 vpeakb  peakb   0       {vdd}
 
@@ -38,6 +40,7 @@ xcsa    det  csa_out  inj  vgf  vdda  0  ibcsa  csa_out  csa
 xsh     csa_out sh_out bladj peak peakb vbl vgf vdda 0 ibsh ishape shaper
 xw_csa  csa_out 0       cparasitic C=10f
 xw_sh   sh_out  0       cparasitic C=10f
+xdac    bladj bladj bl0 bl0 bl0 bl0 bl4 vdda 0 ib_d baseline_dac
 vin     in      sh_out  -0.05
 
 * ----------------------------------------------------------------------------
