@@ -330,9 +330,10 @@ Memory of a hold in the bypass capacitors
    degeneration nodes sit about 0.6 V apart, and the bypass capacitors keep
    that imbalance for about 15 ns after PEAK falls. The undershoot after an
    ordinary hold grew from 313, 345 and 274 mV to 328, 362 and 287 mV at
-   tt, ss and ff, and after a twice full-scale hold from 309, 348 and
-   271 mV to 325, 368 and 283 mV, with the return within 1 mV at 0.62,
-   0.71 and 0.57 us (hold bench, overload figures). The undershoot itself
+   tt, ss and ff (hold bench, branch fix-hold-loop). After a twice
+   full-scale hold it is 324, 368 and 284 mV, back within 1 mV in 0.62,
+   0.71 and 0.57 us (hold bench, overload figures, whole CI run at
+   9914ccf). The undershoot itself
    waits for the control's overload findings.
 
 Comparator

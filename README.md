@@ -27,7 +27,7 @@ The analog blocks run on VDDA (3.0 to 3.6 V) and the control on VDDD (1.08 to 1.
 
 ## 2 Results
 
-The figures below are schematic figures, since no layout is extracted yet. They come from the whole sign-off run of 2026-12-23 (`.ci/run` on a clean clone of commit e605531) at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The limit column gives the specification's limit, or the project's own where the specification has none. Of the 2.59 mW, 0.19 mW is the control as kit cells at transistor level without its routed clock tree (3.81 pJ a cycle while waiting, 3.98 pJ while counting, weighted by the counting cycles of the window).
+The figures below are schematic figures, since no layout is extracted yet. They come from the whole sign-off run of 2026-12-23 (`.ci/run` on a clean clone of commit 9914ccf) at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The limit column gives the specification's limit, or the project's own where the specification has none. Of the 2.59 mW, 0.19 mW is the control as kit cells at transistor level without its routed clock tree (3.81 pJ a cycle while waiting, 3.98 pJ while counting, weighted by the counting cycles of the window).
 
 | Figure | tt | ss | ff | Bench | Limit |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The figures below are schematic figures, since no layout is extracted yet. They 
 | CSA loop phase margin | 86.4 deg | 86.1 deg | 86.6 deg | loop_csa | 60 deg |
 | Shaper loops, least phase margin | 85.2 deg | 86.0 deg | 84.1 deg | loop_shaper | 45 deg |
 | Peak hold loop phase margin, channel loads and source | 50.7 deg | 52.6 deg | 47.8 deg | loop_hold | 45 deg |
-| Held node undershoot after an ordinary hold, after twice full scale | 328, 325 mV | 362, 367 mV | 287, 283 mV | hold | |
+| Held node undershoot after an ordinary hold, after twice full scale | 328, 324 mV | 362, 368 mV | 287, 284 mV | hold | |
 | Return within 1 mV after twice full scale | 0.62 us | 0.71 us | 0.57 us | hold | |
 | VRST buffer phase margin | 76.3 deg | 76.8 deg | 75.6 deg | loop_ramp | 45 deg |
 | Comparator delay on the ramp | 39.3 ns | 36.7 to 36.8 ns | 41.5 ns | comparator | 30 to 50 ns |
@@ -86,24 +86,24 @@ The mismatch spread before trim is run outside CI over thirty fixed-seed samples
 
 ## 4 Run time
 
-The whole run of `.ci/run` on a clean clone of commit e605531, with an empty HOME and no other work on the machine, took 29 minutes of wall time on the 8 cores of this machine on 2026-12-23, of which the sign-off took 1748 s, and 194 minutes of user CPU time. That is above the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes, so the CPU budget stays open in `signoff/pending`. The whole-channel decks (channel and threshold) are 60% of it.
+The whole run of `.ci/run` on a clean clone of commit 9914ccf, with an empty HOME and no other work on the machine, took 29 minutes of wall time on the 8 cores of this machine on 2026-12-23, of which the sign-off took 1705 s, and 186 minutes of user CPU time. That is above the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes, so the CPU budget stays open in `signoff/pending`. The whole-channel decks (channel and threshold) are 60% of it.
 
 The table below gives the time of each bench in that run, as the sum over its runs of the time from each run's deck to the last line of its log. The machine has 8 hardware threads, every one was busy for most of the run, and with two threads to a core a run takes longer than it would alone, so these are upper figures. The power bench runs its two decks at once, so its CPU time is about twice the figure given. The whole-channel decks use trap at a tolerance of 1e-3, and the trimmed bench is a chain driven by the control's sequence, which together cut the sign-off from about six CPU hours (doc/design_notes.rst).
 
 | Bench | Runs | Simulated | Minutes in the run | Plan's allotment |
 |---|---|---|---|---|
-| channel, whole channel with d_cosim | 6 | 23.5 us | 91.1 (11.9 to 22.5 a run) | 50 |
-| threshold, whole channel | 3 | 16.5 us | 26.5 (6.5 to 13.4 a run) | 30 |
-| trimmed, chain on the control's sequence | 9 | 52.1 us | 22.8 | 27 |
-| power, channel and control at transistor level | 1 | 22.5 us and 630 ns | 19.9 | 16 |
-| flow, OpenROAD to routing | 1 | | 10.8 | 10 |
-| spread, short chain, six samples | 6 | 18.6 us | 9.5 | |
-| linearity | 3 | 66 us of the chain | 4.0 | |
-| startup, two front ends | 3 | 50 ms | 2.4 | |
-| shaper | 3 | | 2.0 | |
+| channel, whole channel with d_cosim | 6 | 23.5 us | 84.4 (10.6 to 21.5 a run) | 50 |
+| threshold, whole channel | 3 | 16.5 us | 27.5 (6.6 to 14.0 a run) | 30 |
+| trimmed, chain on the control's sequence | 9 | 52.1 us | 21.9 | 27 |
+| power, channel and control at transistor level | 1 | 22.5 us and 630 ns | 18.8 | 16 |
+| flow, OpenROAD to routing | 1 | | 11.1 | 10 |
+| spread, short chain, six samples | 6 | 18.6 us | 9.9 | |
+| linearity | 3 | 66 us of the chain | 3.6 | |
+| startup, two front ends | 3 | 50 ms | 2.2 | |
+| shaper | 3 | | 2.2 | |
 | noise | 3 | .noise and 7 us | 1.4 | |
-| ramp, loops, hold, comparator, level_up, baseline_dac, logic | 28 | | 3.9 | |
-| Total | 66 | | 194.3 | 160 |
+| ramp, loops, hold, comparator, level_up, baseline_dac, logic | 28 | | 4.0 | |
+| Total | 66 | | 186.9 | 160 |
 
 ## 5 Pins
 
