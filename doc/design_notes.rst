@@ -118,26 +118,28 @@ Gain spread from the pole-zero path
    later, 1.14 us at tt and 1.27 us at ss (linearity bench), and the INL
    at tt rose from 0.28% to 0.52%.
 
-Feedback MOS of four units (open)
+Feedback MOS of several units
    A single feedback MOS against eight copies keeps its own current spread
-   in the pole-zero ratio. Four 0.5/20 um units, two pairs in series, were
-   tried on branch dr47-feedback-units, which is not merged. With every
-   unit's well on the output, as the copies have it, the noise, loop_csa
-   and spread benches at tt found no operating point (Newton ended with
-   the output at ground), although a power-up transient reached the right
-   state. Wells on the input side solved, but the copies' wells then sat
-   on x and the noise and shaper benches lost their operating point. With
-   every well on VDDA the operating point solved, but the stack against
-   single copies left a baseline shift of -3.67 codes at tt (shaper
-   bench), since the stack's middle node makes its transient differ from
-   one device's. With each copy built of four units in the same form the
-   shift was 0.035 code, the ENC 237 e and the INL 0.64% at tt. The start-up
-   bench then stopped with "timestep too small" near 9 ms at tt and ss,
-   which one middle node for the feedback MOS and one for all the copies
-   cleared, and with the shaper's stall clamp added the linearity bench at
-   ss lost its operating point and started from a stalled state. The
-   replica kept its well on fb. The single feedback MOS stays until the
-   stack solves in every bench.
+   in the pole-zero ratio (DR-47). Four 0.5/20 um units, two pairs in
+   series, were tried first. With every unit's well on the output, as the
+   copies have it, the noise, loop_csa and spread benches at tt found no
+   operating point (Newton ended with the output at ground), although a
+   power-up transient reached the right state. Wells on the input side put
+   the copies' wells on x, and the noise and shaper benches lost their
+   operating point. With every well on VDDA the operating point solved,
+   but the start-up bench stopped with "timestep too small" near 9 ms, and
+   with the shaper's stall clamp the linearity bench at ss lost its
+   operating point. The cause in each case was the stack's middle node, a
+   node of picoamperes between two weak-inversion devices. The feedback
+   MOS is now two 0.5/40 um units in parallel, and each copy two of the
+   same unit (sixteen in all): the same conductance as one 0.5/20 um
+   device, four times its gate area, no middle node, and every well on the
+   output side as before. The start-up bench at ss then stopped with
+   "timestep too small" at 9.95 ms, as the baseline holder came into
+   regulation, with Newton naming the ISHAPE node, which had only device
+   capacitance; it had passed with either half of the change alone. A
+   1 pF bypass on the ISHAPE diode in the shaper, as IBIAS has in the CSA,
+   cleared it at every corner.
 
 Shaper
 ------

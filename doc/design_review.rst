@@ -345,10 +345,11 @@ The table below lists each finding with its failing case.
      - One feedback MOS against eight copies kept its own 4% of current spread
        in the pole-zero ratio.
      - serious
-     - The feedback MOS is four units, two pairs in series with one middle
-       node, and each copy is four units in the same form.
-     - spread (rows spread_gain_sigma and spread_pedestal_sigma); make spread,
-       recorded in doc/mismatch.rst
+     - The feedback MOS is two 0.5/40 um units in parallel and the copies are
+       sixteen of the same unit, so conductance, Rf and the replica ratio
+       stay and no unit has a middle node.
+     - the one-device split (scripts/gate_split.py, doc/mismatch.rst
+       section 8) and make spread, recorded in doc/mismatch.rst
    * - DR-48
      - The transconductors' output ratios rest on threshold against length and
        move with the corner.
@@ -391,10 +392,12 @@ The table below lists each finding with its failing case.
      - A stack of units with the source-side well on the middle node changes Rf
        by about 9% against the copies at 100 pA.
      - moderate
-     - Every unit's well on one node shared with the copies (VDDA in the
-       attempt), so the stack acts as one device.
-     - with DR-47, open under spread_thirty; the channel's code_6fc at 0
-       and 100 pA stands for the single device
+     - No stack: every unit is a whole device between the same two nodes,
+       its well on the output side as each copy's, so the units and copies
+       see the same terminal voltages at any leakage.
+     - channel (code_6fc at 0 and 100 pA at every corner, rows function and
+       function_typical) and the spread bench at both leakages once
+       (doc/mismatch.rst section 8)
    * - DR-54
      - Capacitors across the load degeneration give the peak hold a memory of
        each hold.

@@ -126,12 +126,12 @@ C {lab_pin.sym} 800 150 0 0 {name=l71 lab=sg}
 C {lab_pin.sym} 800 120 0 0 {name=l72 lab=vss}
 T {sink cascode bias} 740 170 0 0 0 0.2 0.2 {}
 T {feedback} 0 270 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MF l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MF1 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l73 lab=fb}
 C {lab_pin.sym} -20 380 0 0 {name=l74 lab=vgf}
 C {lab_pin.sym} 20 350 0 0 {name=l75 lab=in}
 C {lab_pin.sym} 20 380 0 0 {name=l76 lab=fb}
-T {feedback MOS, well on the output side, 10 um2 like each pole-zero copy} -40 430 0 0 0 0.2 0.2 {}
+T {feedback MOS unit 1 of 2 in parallel, 0.5/40 as each copy unit, well on the output side} -40 430 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 380 0 0 {name=MR l=4u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l77 lab=vgf}
 C {lab_pin.sym} 240 380 0 0 {name=l78 lab=vgf}
@@ -246,3 +246,9 @@ C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CGF model=cap_cmim w=51.6e-6 l=51.
 C {lab_pin.sym} 2000 870 0 0 {name=l159 lab=vgf}
 C {lab_pin.sym} 2000 930 0 0 {name=l160 lab=vss}
 T {4 pF holds vgf through a pulse, so the feedback MOS and its copies stay near their small-signal law} 1960 950 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -260 380 0 0 {name=MF2 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -240 410 0 0 {name=l301 lab=fb}
+C {lab_pin.sym} -280 380 0 0 {name=l302 lab=vgf}
+C {lab_pin.sym} -240 350 0 0 {name=l303 lab=in}
+C {lab_pin.sym} -240 380 0 0 {name=l304 lab=fb}
+T {feedback MOS unit 2 of 2: two 20 um2 units halve its current spread against one 10 um2 device} -300 450 0 0 0 0.2 0.2 {}

@@ -90,54 +90,54 @@ C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=CPZ model=cap_cmim w=16.28u l=16.28u 
 C {lab_pin.sym} 0 90 0 0 {name=l45 lab=in}
 C {lab_pin.sym} 0 150 0 0 {name=l46 lab=x}
 T {400 fF, 8 Cf} -40 170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 120 0 0 {name=PZ1 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 120 0 0 {name=PZ1 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 150 0 0 {name=l47 lab=in}
 C {lab_pin.sym} 240 120 0 0 {name=l48 lab=vgf}
 C {lab_pin.sym} 280 90 0 0 {name=l49 lab=x}
 C {lab_pin.sym} 280 120 0 0 {name=l50 lab=in}
-T {copy of the feedback MOS} 220 170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 120 0 0 {name=PZ2 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {copy unit of the feedback MOS} 220 170 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 120 0 0 {name=PZ2 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 150 0 0 {name=l51 lab=in}
 C {lab_pin.sym} 500 120 0 0 {name=l52 lab=vgf}
 C {lab_pin.sym} 540 90 0 0 {name=l53 lab=x}
 C {lab_pin.sym} 540 120 0 0 {name=l54 lab=in}
-T {copy of the feedback MOS} 480 170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 120 0 0 {name=PZ3 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {copy unit of the feedback MOS} 480 170 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 120 0 0 {name=PZ3 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 150 0 0 {name=l55 lab=in}
 C {lab_pin.sym} 760 120 0 0 {name=l56 lab=vgf}
 C {lab_pin.sym} 800 90 0 0 {name=l57 lab=x}
 C {lab_pin.sym} 800 120 0 0 {name=l58 lab=in}
-T {copy of the feedback MOS} 740 170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 120 0 0 {name=PZ4 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {copy unit of the feedback MOS} 740 170 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 120 0 0 {name=PZ4 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 150 0 0 {name=l59 lab=in}
 C {lab_pin.sym} 1020 120 0 0 {name=l60 lab=vgf}
 C {lab_pin.sym} 1060 90 0 0 {name=l61 lab=x}
 C {lab_pin.sym} 1060 120 0 0 {name=l62 lab=in}
-T {copy of the feedback MOS} 1000 170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 120 0 0 {name=PZ5 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {copy unit of the feedback MOS} 1000 170 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 120 0 0 {name=PZ5 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 150 0 0 {name=l63 lab=in}
 C {lab_pin.sym} 1280 120 0 0 {name=l64 lab=vgf}
 C {lab_pin.sym} 1320 90 0 0 {name=l65 lab=x}
 C {lab_pin.sym} 1320 120 0 0 {name=l66 lab=in}
-T {copy of the feedback MOS} 1260 170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 120 0 0 {name=PZ6 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {copy unit of the feedback MOS} 1260 170 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 120 0 0 {name=PZ6 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 150 0 0 {name=l67 lab=in}
 C {lab_pin.sym} 1540 120 0 0 {name=l68 lab=vgf}
 C {lab_pin.sym} 1580 90 0 0 {name=l69 lab=x}
 C {lab_pin.sym} 1580 120 0 0 {name=l70 lab=in}
-T {copy of the feedback MOS} 1520 170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=PZ7 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {copy unit of the feedback MOS} 1520 170 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=PZ7 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l71 lab=in}
 C {lab_pin.sym} -20 380 0 0 {name=l72 lab=vgf}
 C {lab_pin.sym} 20 350 0 0 {name=l73 lab=x}
 C {lab_pin.sym} 20 380 0 0 {name=l74 lab=in}
-T {copy of the feedback MOS} -40 430 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 380 0 0 {name=PZ8 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {copy unit of the feedback MOS} -40 430 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 380 0 0 {name=PZ8 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l75 lab=in}
 C {lab_pin.sym} 240 380 0 0 {name=l76 lab=vgf}
 C {lab_pin.sym} 280 350 0 0 {name=l77 lab=x}
 C {lab_pin.sym} 280 380 0 0 {name=l78 lab=in}
-T {copy of the feedback MOS} 220 430 0 0 0 0.2 0.2 {}
+T {copy unit of the feedback MOS} 220 430 0 0 0 0.2 0.2 {}
 T {stage 1, charge amplifier} 0 790 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=S1 l=0.45u w=200u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l111 lab=a1}
@@ -695,3 +695,56 @@ C {lab_pin.sym} 2840 380 0 0 {name=l942 lab=ibias}
 C {lab_pin.sym} 2880 410 0 0 {name=l943 lab=vss}
 C {lab_pin.sym} 2880 380 0 0 {name=l944 lab=vss}
 T {5 uA} 2820 430 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=PZ9 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 0 {name=l1001 lab=in}
+C {lab_pin.sym} -20 640 0 0 {name=l1002 lab=vgf}
+C {lab_pin.sym} 20 610 0 0 {name=l1003 lab=x}
+C {lab_pin.sym} 20 640 0 0 {name=l1004 lab=in}
+T {copy unit of the feedback MOS} -40 690 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 640 0 0 {name=PZ10 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 670 0 0 {name=l1005 lab=in}
+C {lab_pin.sym} 240 640 0 0 {name=l1006 lab=vgf}
+C {lab_pin.sym} 280 610 0 0 {name=l1007 lab=x}
+C {lab_pin.sym} 280 640 0 0 {name=l1008 lab=in}
+T {copy unit of the feedback MOS} 220 690 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 640 0 0 {name=PZ11 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 670 0 0 {name=l1009 lab=in}
+C {lab_pin.sym} 500 640 0 0 {name=l1010 lab=vgf}
+C {lab_pin.sym} 540 610 0 0 {name=l1011 lab=x}
+C {lab_pin.sym} 540 640 0 0 {name=l1012 lab=in}
+T {copy unit of the feedback MOS} 480 690 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 640 0 0 {name=PZ12 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 670 0 0 {name=l1013 lab=in}
+C {lab_pin.sym} 760 640 0 0 {name=l1014 lab=vgf}
+C {lab_pin.sym} 800 610 0 0 {name=l1015 lab=x}
+C {lab_pin.sym} 800 640 0 0 {name=l1016 lab=in}
+T {copy unit of the feedback MOS} 740 690 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 640 0 0 {name=PZ13 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 670 0 0 {name=l1017 lab=in}
+C {lab_pin.sym} 1020 640 0 0 {name=l1018 lab=vgf}
+C {lab_pin.sym} 1060 610 0 0 {name=l1019 lab=x}
+C {lab_pin.sym} 1060 640 0 0 {name=l1020 lab=in}
+T {copy unit of the feedback MOS} 1000 690 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 640 0 0 {name=PZ14 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 670 0 0 {name=l1021 lab=in}
+C {lab_pin.sym} 1280 640 0 0 {name=l1022 lab=vgf}
+C {lab_pin.sym} 1320 610 0 0 {name=l1023 lab=x}
+C {lab_pin.sym} 1320 640 0 0 {name=l1024 lab=in}
+T {copy unit of the feedback MOS} 1260 690 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 640 0 0 {name=PZ15 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 670 0 0 {name=l1025 lab=in}
+C {lab_pin.sym} 1540 640 0 0 {name=l1026 lab=vgf}
+C {lab_pin.sym} 1580 610 0 0 {name=l1027 lab=x}
+C {lab_pin.sym} 1580 640 0 0 {name=l1028 lab=in}
+T {copy unit of the feedback MOS} 1520 690 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 640 0 0 {name=PZ16 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 670 0 0 {name=l1029 lab=in}
+C {lab_pin.sym} 1800 640 0 0 {name=l1030 lab=vgf}
+C {lab_pin.sym} 1840 610 0 0 {name=l1031 lab=x}
+C {lab_pin.sym} 1840 640 0 0 {name=l1032 lab=in}
+T {copy unit of the feedback MOS} 1780 690 0 0 0 0.2 0.2 {}
+T {sixteen 0.5/40 units, eight times the feedback MOS's two, so each unit matches a feedback unit} 0 730 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 -140 0 0 {name=CS model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 -170 0 0 {name=l1050 lab=ishape}
+C {lab_pin.sym} 1040 -110 0 0 {name=l1051 lab=vss}
+T {1 pF bypass of the ISHAPE diode, as IBIAS has in the CSA: the pin node had only device capacitance, and the start-up bench at ss stopped as the holder came into regulation} 1000 -90 0 0 0 0.2 0.2 {}
