@@ -7,13 +7,16 @@ whole channel: forced conversion and one 6 fC event at BL = 16, SLOPE = 8
 .include spice/channel.spice
 
 * Trap at a tolerance of 1e-3 prints the codes and times that gear at 1e-4
-* prints, at every corner, in about half the time.
+* prints, at every corner, in about half the time. Steps up to 5 ns (the
+* clock's edges are breakpoints) printed the same codes and times at tt as
+* 2 ns, in 15% less time. The two searches after reset end near 1.9 us, so
+* FORCE comes at 2.5 us.
 .options method=trap reltol=1e-3
 
 .param ileak   = 1e-10
 .param qevent  = 6e-15
-.param tforce  = 3u
-.param tevent  = 11u
+.param tforce  = 2.5u
+.param tevent  = 10.5u
 .param tcollect = 30n
 
 * ----------------------------------------------------------------------------
@@ -32,18 +35,18 @@ ihit   vss   in  pwl(0 0 {tevent} 0 {tevent+2n} {qevent/tcollect}
 save v(vddd) v(valid) v(busy) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 + v(code1) v(code0) v(xch.xcore.xfe.held) v(xch.xcore.ramp) v(xch.xcore.xfe.shaper_out) v(xch.xcore.cmp)
 + v(xch.rrun) v(xch.peak)
-tran 2n 23.5u
+tran 5n 23u
 let half = v(vddd)[0] / 2
 
 * forced conversion
 meas tran t_force_busy when v(busy)=$&half fall=2
 * idle threshold, just before the event
-meas tran ramp_idle find v(xch.xcore.ramp) at=10.9u
-meas tran held_idle find v(xch.xcore.xfe.held) at=10.9u
+meas tran ramp_idle find v(xch.xcore.ramp) at=10.4u
+meas tran held_idle find v(xch.xcore.xfe.held) at=10.4u
 * 6 fC event
 meas tran t_busy when v(busy)=$&half fall=3
 * code size from the ramp slope during the 6 fC run
-meas tran t_run when v(xch.rrun)=$&half rise=1 from=16.5u
+meas tran t_run when v(xch.rrun)=$&half rise=1 from=16u
 let t_a = t_run + 1u
 let t_b = t_run + 3u
 meas tran ramp_a find v(xch.xcore.ramp) at=$&t_a
@@ -52,14 +55,14 @@ let lsb = (ramp_b - ramp_a) / 2e-6 * 20e-9
 
 * code bits 50 ns after each VALID, forced conversion first
 let code_half = half
-let code_hit = 3u
+let code_hit = 2.5u
 set code_edge = 1
 set code_valid = t_force_valid
 set code_bit = bit_force
 source $ROOT/bench/measure/code.ngs
 let code_force = code_value
 
-let code_hit = 11u
+let code_hit = 10.5u
 set code_edge = 2
 set code_valid = t_valid
 set code_bit = bit_now
