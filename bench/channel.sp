@@ -9,9 +9,12 @@ whole channel: forced conversion and one 6 fC event at BL = 16, SLOPE = 8
 * Trap at a tolerance of 1e-3 prints the codes and times that gear at 1e-4
 * prints, at every corner, in about half the time. Steps up to 5 ns (the
 * clock's edges are breakpoints) printed the same codes and times at tt as
-* 2 ns, in 15% less time. The two searches after reset end near 1.9 us, so
+* 2 ns, in 15% less time.
+* KLU factors this deck's matrix in a tenth of Sparse 1.3's time at ss, with
+* the same timepoints; the other benches keep Sparse, since the start-up
+* bench found singular matrices and stopped under KLU. The two searches after reset end near 1.9 us, so
 * FORCE comes at 2.5 us.
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 klu
 
 .param ileak   = 1e-10
 .param qevent  = 6e-15

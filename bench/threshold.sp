@@ -9,7 +9,10 @@ hit threshold: 0.08 fC must not fire and 0.15 fC must, BL = 16, SLOPE = 8
 * Trap at a tolerance of 1e-3 prints the codes and times that gear at 1e-4
 * prints, at every corner, in about half the time, and steps up to 5 ns (the
 * clock's edges are breakpoints) print the same as 2 ns.
-.options method=trap reltol=1e-3
+* KLU factors this deck's matrix in a tenth of Sparse 1.3's time at ss, with
+* the same timepoints; the other benches keep Sparse, since the start-up
+* bench found singular matrices and stopped under KLU.
+.options method=trap reltol=1e-3 klu
 
 .param ileak   = 1e-10
 .param tforce  = 30u

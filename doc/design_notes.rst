@@ -440,6 +440,19 @@ Sign-off run too long for two cores
    transistor level keeps gear, since trap moved its energy per cycle by
    about 10%.
 
+Whole-channel decks twice as slow at ss
+   The whole CI run at a62a7c4 took 192 CPU minutes, the channel bench 92
+   of them, with each run at ss about 21 minutes against 12 at tt. Both
+   took about 45000 timepoints (rusage in the channel deck at 100 pA), but
+   Sparse 1.3 spent 489 s factoring at ss against 83 s at tt. With KLU the
+   first 3 us at ss took the same 6242 timepoints and 6.6 s of factoring
+   against 72.7 s, and the run half the time. The channel and threshold
+   decks now ask for KLU. The other benches keep Sparse: under KLU the
+   start-up bench met singular matrices in its operating point and stopped
+   with "timestep too small" within 21 us at tt and ff. About 26 of the 39 timepoints of each
+   clock cycle fall on the clock's edges, so steps of up to 5 ns in place
+   of 2 ns saved only about 15% at tt.
+
 Ramp's bias line forced by the benches
    The noise, linearity and startup benches drove 10 uA into the bias
    cell's ramp output with no ramp to take it, which lifted that line

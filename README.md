@@ -84,6 +84,10 @@ The mismatch spread before trim is run outside CI over thirty fixed-seed samples
 
     make spread
 
+The one-device split of the pole-zero path and the first shaper stage's DC feedback (a 1 mV gate step on one device at a time at tt, scaled by the kit's matching) runs outside CI as well:
+
+    make split
+
 ## 4 Run time
 
 The whole run of `.ci/run` on a clean clone of commit 9914ccf, with an empty HOME and no other work on the machine, took 29 minutes of wall time on the 8 cores of this machine on 2026-12-23, of which the sign-off took 1705 s, and 186 minutes of user CPU time. That is above the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes, so the CPU budget stays open in `signoff/pending`. The whole-channel decks (channel and threshold) are 60% of it.
