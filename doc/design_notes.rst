@@ -451,7 +451,10 @@ Whole-channel decks twice as slow at ss
    start-up bench met singular matrices in its operating point and stopped
    with "timestep too small" within 21 us at tt and ff. About 26 of the 39 timepoints of each
    clock cycle fall on the clock's edges, so steps of up to 5 ns in place
-   of 2 ns saved only about 15% at tt.
+   of 2 ns saved only about 15% at tt. The whole CI run at 2b711c7 then
+   took 128 CPU minutes, the channel bench 49 of them (7.7 to 9.3 minutes
+   a run, ss included), with codes of 222, 232 and 212 to 213 at tt, ss
+   and ff.
 
 Ramp's bias line forced by the benches
    The noise, linearity and startup benches drove 10 uA into the bias
