@@ -107,7 +107,8 @@ spread: all
 # one-device split of the pole-zero path and the first shaper stage's DC
 # feedback at tt: a 1 mV gate step on each device in turn, without
 # mismatch, scaled by its threshold sigma (doc/mismatch.rst). The two
-# mismatch samples only give the deck.
+# mismatch samples only give the deck, so a sigma row that two samples miss
+# does not stop it, and gate_split.py fails on a deck or log that is missing.
 SPLIT_DEVICES := csa:MF1:2 csa:MR csa:MG csa:M1 shaper:PZ1:16 shaper:S1 shaper:S2 shaper:S4 \
                  shaper:RM1 shaper:RM2 shaper:RT1 shaper:RT2 shaper:RP1 shaper:RP2 shaper:RO1 \
                  shaper:RO2 shaper:RN2 shaper:RO3
@@ -115,7 +116,7 @@ split: all
 	-signoff sim signoff/nyapeakslope.toml spread --corner tt_3v3_27c --samples 2 \
 	    --out build/split/source
 	python3 scripts/gate_split.py build/split/source/spec/spread/tt_3v3_27c_sample_1 \
-	    build/split/pz 7 $(SPLIT_DEVICES)
+	    build/split/pz $(shell nproc) $(SPLIT_DEVICES)
 
 clean:
 	rm -rf build

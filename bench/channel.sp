@@ -12,12 +12,13 @@ whole channel: forced conversion and one 6 fC event at BL = 16, SLOPE = 8
 * 2 ns, in 15% less time.
 * KLU factors this deck's matrix in a tenth of Sparse 1.3's time at ss, with
 * the same timepoints; the other benches keep Sparse, since the start-up
-* bench found singular matrices and stopped under KLU. The two searches after reset end near 1.9 us, so
-* FORCE comes at 2.5 us.
+* bench found singular matrices and stopped under KLU.
 .options method=trap reltol=1e-3 klu
 
 .param ileak   = 1e-10
 .param qevent  = 6e-15
+* FORCE after the two searches that follow reset (they end near 1.9 us),
+* the event after the forced conversion's BUSY falls (near 9.4 us)
 .param tforce  = 2.5u
 .param tevent  = 10.5u
 .param tcollect = 30n

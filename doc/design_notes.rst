@@ -320,11 +320,11 @@ Hold loop margin lost to the channel's loads
    drove the input from 1 kOhm. With the front end's 10 fF on the held net,
    20 fF on the comparator output and the CSA and shaper driving the input
    (about 400 kOhm with an effective 300 fF at their baseline), the margin
-   fell to 47.53, 48.77 and 45.27 deg at tt, ss and ff (loop_hold bench,
-   branch fix-hold-loop). The load pair's degeneration had raised the
+   fell to 47.53, 48.77 and 45.27 deg at tt, ss and ff (loop_hold bench
+   at commit 21e4c8d). The load pair's degeneration had raised the
    mirror node's impedance and lowered its pole. A 150 fF cap_cmim across
-   each degeneration resistor gives 50.64, 52.51 and 47.75 deg, and the
-   resistors still set the offset at DC. 100 fF would give 47.20 deg at ff
+   each degeneration resistor gives 50.64, 52.51 and 47.75 deg (loop_hold
+   bench at commit 8b55464), and the resistors still set the offset at DC. 100 fF would give 47.20 deg at ff
    and a larger dominant capacitor stopped near 47 deg.
 
 Memory of a hold in the bypass capacitors
@@ -332,11 +332,10 @@ Memory of a hold in the bypass capacitors
    degeneration nodes sit about 0.6 V apart, and the bypass capacitors keep
    that imbalance for about 15 ns after PEAK falls. The undershoot after an
    ordinary hold grew from 313, 345 and 274 mV to 328, 362 and 287 mV at
-   tt, ss and ff (hold bench, branch fix-hold-loop). After a twice
-   full-scale hold it is 324, 368 and 284 mV, back within 1 mV in 0.62,
-   0.71 and 0.57 us (hold bench, overload figures, whole CI run at
-   9914ccf). The undershoot itself
-   waits for the control's overload findings.
+   tt, ss and ff, and after a twice full-scale hold from 309, 348 and
+   271 mV to 325, 367 and 283 mV, with the return within 1 mV at 0.62,
+   0.71 and 0.57 us (hold bench at commits 21e4c8d and 8b55464). The
+   undershoot itself waits for the control's overload findings.
 
 Comparator
 ----------
@@ -446,12 +445,12 @@ Whole-channel decks twice as slow at ss
    took about 45000 timepoints (rusage in the channel deck at 100 pA), but
    Sparse 1.3 spent 489 s factoring at ss against 83 s at tt. With KLU the
    first 3 us at ss took the same 6242 timepoints and 6.6 s of factoring
-   against 72.7 s, and the run half the time. The channel and threshold
+   against 72.7 s, and the whole run took half the time. The channel and threshold
    decks now ask for KLU. The other benches keep Sparse: under KLU the
    start-up bench met singular matrices in its operating point and stopped
-   with "timestep too small" within 21 us at tt and ff. About 26 of the 39 timepoints of each
-   clock cycle fall on the clock's edges, so steps of up to 5 ns in place
-   of 2 ns saved only about 15% at tt. The whole CI run at 2b711c7 then
+   with "timestep too small" within 21 us at tt and ff. About 26 of the
+   39 timepoints of each clock cycle fall on the clock's edges, so steps
+   of up to 5 ns in place of 2 ns saved only about 15% at tt. The whole CI run at 2b711c7 then
    took 128 CPU minutes, the channel bench 49 of them (7.7 to 9.3 minutes
    a run, ss included), with codes of 222, 232 and 212 to 213 at tt, ss
    and ff.
@@ -553,16 +552,21 @@ Holder slower away from the corner pairing
    The holder's time constant scales as its capacitor times UT over its
    tail current, and the corners pair slow capacitors with -20 C. The
    shaper bench gives 167.4 us at ss with slow passives at 70 C, and
-   172.7 us with fast resistors and slow capacitors at 70 C (hand runs of
-   the generated deck with the .lib and .temp lines changed), where the
-   0.64 ms SETTLE is 3.7 time constants. SETTLE_CYCLES is now 44000
-   (0.88 ms, 5.1 of the slowest).
+   172.7 us with ss transistors, fast resistors and slow capacitors at
+   70 C and 3.0 V (hand runs of the generated deck with the .lib, .temp
+   and supply lines changed), where the 0.64 ms SETTLE is 3.7 time
+   constants. SETTLE_CYCLES is now 44000 (0.88 ms, 5.1 of the slowest).
+   The same runs at commit 1468c95, after the feedback units and the
+   ISHAPE bypass, give 167.3 and 172.6 us, and 156.1 us with ff
+   transistors at 3.6 V.
 
 Start from an empty holder and a timer that could wrap
    After power-up the holder's capacitor is empty, and the shaper reaches
-   its baseline up to 15.7 ms later (startup bench, fast transistors with
-   fast resistors and slow capacitors at 70 C and 3.6 V, by hand), while
-   the control searched 0.64 ms after reset. Its timer was 16 bits with a
+   its baseline up to 15.7 ms later (startup bench's stalled copy, fast
+   transistors with fast resistors and slow capacitors at 70 C and 3.6 V,
+   by hand at commit d269b21; 9.4 ms from power-up), while the control
+   searched 0.64 ms
+   after reset. Its timer was 16 bits with a
    cast that would have cut any count above 65535 without a warning. The
    control now waits START_CYCLES = 1000000 (20 ms) after reset and
    SETTLE_CYCLES after a trim change. Every timer's width follows from its
@@ -570,4 +574,12 @@ Start from an empty holder and a timer that could wrap
    parameter does not fit (Icarus, Verilator and Yosys each stop on a
    wrong value). The logic bench runs the product's start count of 70000
    cycles to the exact cycle. The cold fast-transistor point with slow
-   passives stopped with "timestep too small" and is not measured.
+   passives stopped with "timestep too small" and is not measured. Since
+   the stall clamp the stalled copy recovers as fast as a power-up: at
+   commit 1468c95 the point above gives 9.4 and 9.5 ms, and the slowest
+   point found is 11.4 and 11.5 ms, ss transistors with slow capacitors
+   at 70 C and 3.0 V (either resistor corner). The cold point, ff
+   transistors with slow passives at -20 C and 3.6 V, still stops with
+   "timestep too small" at 0.45 ms, with Newton naming ibias_s, the
+   stalled copy's IBIAS pin; it is listed under crossings in
+   signoff/pending.

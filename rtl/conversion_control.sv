@@ -6,8 +6,8 @@
 module conversion_control #(
     parameter int WAIT_CYCLES     = 290,
     parameter int REFRESH_CYCLES  = 50000,
-    parameter int SETTLE_CYCLES   = 44000,    // 0.88 ms: 5.1 holder time constants at the slowest crossing (172.7 us)
-    parameter int START_CYCLES    = 1000000,  // 20 ms: 27% over the slowest start from empty (15.7 ms, startup bench)
+    parameter int SETTLE_CYCLES   = 44000,    // 0.88 ms: 5.1 holder time constants at the slowest crossing (172.6 us)
+    parameter int START_CYCLES    = 1000000,  // 20 ms: 74% over the slowest start from empty found (11.5 ms, startup bench)
     parameter int N_SEARCH        = 16,
     parameter int OFFSET          = 3,
     parameter int SPREAD          = 8,

@@ -37,7 +37,7 @@ def nominal_deck(deck):
     text = deck
     for old, new in LIBS.items():
         text = re.sub(rf"\b{old}\b", new, text)
-    if "mismatch" in text.split(".include", 1)[0]:
+    if re.search(r"^\.lib\s.*_mismatch\b", text, re.M):
         fail("a mismatch library is left in the deck")
     return text
 

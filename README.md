@@ -64,7 +64,7 @@ Over the six locked mismatch samples at tt the untrimmed pedestal is 5.67 to 7.9
 
 The idle threshold rose by about a code from the 4.0 to 4.4 codes of the earlier circuits. The two searches of the transistor benches quantise it to whole cycles, and the fractional phase of the crossing moved with the reset level. The robust search of the plan (half-cycle release on every other search) and a re-centred OFFSET are still to come with the control's review findings.
 
-After power-up the CSA settles within about 0.75 ms, and the shaper output reaches its baseline within about 10 ms at the corners and 15.7 ms at the slowest point found (fast transistors, fast resistors and slow capacitors at 70 C), because the baseline holder's capacitor starts empty. A stalled CSA with an empty holder recovers as fast, since a small clamp holds the shaper output below the peak hold's input limit. The control waits 20 ms after reset (START_CYCLES) before its first search.
+After power-up the CSA settles within about 0.75 ms, and the shaper output reaches its baseline within about 10 ms at the corners (same run) and 11.5 ms at the slowest point found, slow transistors with slow capacitors at 70 C and 3.0 V (hand runs of the start-up bench's deck at commit 1468c95, doc/design_notes.rst), because the baseline holder's capacitor starts empty. A stalled CSA with an empty holder recovers as fast, since a small clamp holds the shaper output below the peak hold's input limit. The control waits 20 ms after reset (START_CYCLES) before its first search. One point of the range, fast transistors with slow resistors and capacitors at -20 C and 3.6 V, stops the start-up deck with "timestep too small" at 0.45 ms and is not measured; it stands in `signoff/pending` under crossings.
 
 ## 3 Running it
 
@@ -154,8 +154,8 @@ The parameters are set as below in the product and in the transistor benches, wh
 |---|---|---|
 | WAIT_CYCLES | 290 | 290 |
 | N_SEARCH | 16 | 2 |
-| START_CYCLES | 1000000 (20 ms, the holder charging from empty, 15.7 ms at the slowest point, with 27% margin) | 0 |
-| SETTLE_CYCLES | 44000 (0.88 ms, five holder time constants at the slowest point, 172.7 us) | 0 |
+| START_CYCLES | 1000000 (20 ms, the holder charging from empty, 11.5 ms at the slowest point found, with 74% margin) | 0 |
+| SETTLE_CYCLES | 44000 (0.88 ms, five holder time constants at the slowest point found, 172.6 us) | 0 |
 | REFRESH_CYCLES | 50000 (1 ms) | 2000 (40 us) |
 | SPREAD, OFFSET | 8, 3 | 8, 3 |
 | RESET_TIMEOUT, SEARCH_TIMEOUT | 64, 64 | 64, 64 |
