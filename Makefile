@@ -2,16 +2,17 @@
 # Makefile : build and sign-off targets of nyapeakslope
 # ============================================================================
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS         := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+# crossings.toml only adds the crossing corners for make crossings
+CONFIGS         := $(filter-out %.limits.toml signoff/crossings.toml,$(SIGNOFF_CONFIGS))
 
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 OPENED    := build/bench/peak_hold_open.spice build/bench/ramp_open.spice
 
-.PHONY: all leaves rtl test signoff pending channel spread split clean
+.PHONY: all leaves layout rtl test signoff pending channel spread split crossings clean
 
-all: leaves rtl
+all: leaves layout rtl
 
 # ----------------------------------------------------------------------------
 # leaf schematics
@@ -34,6 +35,22 @@ build/bench/peak_hold_open.spice: build/xschem/peak_hold.spice scripts/open_loop
 build/bench/ramp_open.spice: build/xschem/ramp.spice scripts/open_loop.py
 	@mkdir -p build/bench
 	python3 scripts/open_loop.py $< ramp XMP5 2 $@
+
+# ----------------------------------------------------------------------------
+# drawn CSA core
+# ----------------------------------------------------------------------------
+# Magic draws the core, writes its GDS and extracts it flat with fingers in
+# M, and the fingers are merged into multi-finger devices for simulation.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/csa.spice
+
+build/layout/csa.spice: layout/csa_core.tcl scripts/merge_fingers.py
+	@rm -rf build/layout && mkdir -p build/layout/extracted
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csa_core.tcl \
+	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s build/layout/csa.gds || { echo "Magic wrote no csa.gds (build/layout/magic.log)" >&2; exit 1; }
+	python3 scripts/merge_fingers.py build/layout/csa_fingers.spice $@
 
 # ----------------------------------------------------------------------------
 # conversion control
@@ -117,6 +134,11 @@ split: all
 	    --out build/split/source
 	python3 scripts/gate_split.py build/split/source/spec/spread/tt_3v3_27c_sample_1 \
 	    build/split/pz $(shell nproc) $(SPLIT_DEVICES)
+
+# each block's shortest bench once at the crossings of the specified ranges,
+# outside CI (doc/crossings.rst)
+crossings: all
+	scripts/crossings.sh
 
 clean:
 	rm -rf build

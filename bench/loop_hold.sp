@@ -36,7 +36,8 @@ vpeakb  peakb   0       {vdd}
 cdet    det     0       10p
 ileak   0       det     100p
 vinj    inj     0       0
-xcsa    det  csa_out  inj  vgf  vdda  0  ibcsa  csa_out  csa
+xcsa    det csa_out inj csa_out vgf vdda 0 csa_sn csa_nb csa_vcp1f csa_vcn1 csa_vcn csa_vcp csa_vbp csa
+xcsab   ibcsa vdda 0 csa_nb csa_sn csa_vcp1f csa_vcn1 csa_vcn csa_vcp csa_vbp vgf csa_bias
 xsh     csa_out sh_out bladj peak peakb vbl vgf vdda 0 ibsh ishape shaper
 xw_csa  csa_out 0       cparasitic C=10f
 xw_sh   sh_out  0       cparasitic C=10f

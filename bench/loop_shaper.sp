@@ -42,7 +42,8 @@ iprobe  0       finn    dc 0 ac 0
 cdet    in      0       10p
 ileak   0       in      {ileak}
 vinj    inj     0       0
-xcsa    in  out  inj  vgf  vdda  0  ibcsa  out  csa
+xcsa    in out inj out vgf vdda 0 csa_sn csa_nb csa_vcp1f csa_vcn1 csa_vcn csa_vcp csa_vbp csa
+xcsab   ibcsa vdda 0 csa_nb csa_sn csa_vcp1f csa_vcn1 csa_vcn csa_vcp csa_vbp vgf csa_bias
 xsh     out sout bladj peak peakb vbl vgf vdda 0 ibsh ishape shaper
 
 * the channel's loads: wires, baseline DAC at BL = 16, peak hold in track

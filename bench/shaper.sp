@@ -57,7 +57,8 @@ ibl     vdda    bladj   pwl(0 0 140u 0 140.1u 400n)
 * ----------------------------------------------------------------------------
 * device under test, loaded by the peak detector input
 * ----------------------------------------------------------------------------
-xcsa    in  out  inj  vgf  vdda  0  ibcsa  out  csa
+xcsa    in out inj out vgf vdda 0 csa_sn csa_nb csa_vcp1f csa_vcn1 csa_vcn csa_vcp csa_vbp csa
+xcsab   ibcsa vdda 0 csa_nb csa_sn csa_vcp1f csa_vcn1 csa_vcn csa_vcp csa_vbp vgf csa_bias
 xsh     out sout bladj peak peakb vbl vgf vdda 0 ibsh ishape shaper
 cload   sout    0       100f
 

@@ -7,7 +7,8 @@
 + vrst_tap ib_ramp bl4_h bl3_h bl2_h bl1_h bl0_h
 
 xbias   ibias vbl vrst_tap ib_csa ib_shaper ib_hold ib_cmp ib_ramp ib_dac vdda vss bias
-xcsa    in csa_out inj vgf vdda vss ib_csa csa_out csa
+xcsa    in csa_out inj csa_out vgf vdda vss csa_sn csa_nb csa_vcp1f csa_vcn1 csa_vcn csa_vcp csa_vbp csa
+xcsab   ib_csa vdda vss csa_nb csa_sn csa_vcp1f csa_vcn1 csa_vcn csa_vcp csa_vbp vgf csa_bias
 xshaper csa_out shaper_out bladj peak_h peak_hb vbl vgf vdda vss ib_shaper ishape shaper
 xdac    bladj bladj bl0_h bl1_h bl2_h bl3_h bl4_h vdda vss ib_dac baseline_dac
 xhold   shaper_out held peak_h peak_hb vdda vss ib_hold peak_hold
