@@ -10,7 +10,7 @@ LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 OPENED    := build/bench/peak_hold_open.spice build/bench/ramp_open.spice
 
-.PHONY: all leaves layout rtl test signoff pending channel spread split crossings clean
+.PHONY: all leaves layout picture rtl test signoff pending channel spread split crossings clean
 
 all: leaves layout rtl
 
@@ -51,6 +51,10 @@ build/layout/csa.spice: layout/csa_core.tcl scripts/merge_fingers.py
 	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@test -s build/layout/csa.gds || { echo "Magic wrote no csa.gds (build/layout/magic.log)" >&2; exit 1; }
 	python3 scripts/merge_fingers.py build/layout/csa_fingers.spice $@
+
+# picture of the drawn core for the datasheet, committed as doc/csa_layout.png
+picture: build/layout/csa.spice scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/csa.gds doc/csa_layout.png
 
 # ----------------------------------------------------------------------------
 # conversion control
@@ -126,11 +130,12 @@ spread: all
 # mismatch, scaled by its threshold sigma (doc/mismatch.rst). The two
 # mismatch samples only give the deck, so a sigma row that two samples miss
 # does not stop it, and gate_split.py fails on a deck or log that is missing.
-SPLIT_DEVICES := csa:MF1:2 csa:MR csa:MG csa:M1 shaper:PZ1:16 shaper:S1 shaper:S2 shaper:S4 \
+# The split names schematic devices, so it runs on the schematic CSA.
+SPLIT_DEVICES := csa:MF1:2 csa:MR csa_bias:MG csa:M1 shaper:PZ1:16 shaper:S1 shaper:S2 shaper:S4 \
                  shaper:RM1 shaper:RM2 shaper:RT1 shaper:RT2 shaper:RP1 shaper:RP2 shaper:RO1 \
                  shaper:RO2 shaper:RN2 shaper:RO3
 split: all
-	-signoff sim signoff/nyapeakslope.toml spread --corner tt_3v3_27c --samples 2 \
+	-signoff sim signoff/nyapeakslope.toml spread --corner tt_3v3_27c --samples 2 --schematic \
 	    --out build/split/source
 	python3 scripts/gate_split.py build/split/source/spec/spread/tt_3v3_27c_sample_1 \
 	    build/split/pz $(shell nproc) $(SPLIT_DEVICES)

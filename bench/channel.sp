@@ -15,6 +15,11 @@ whole channel: forced conversion and one 6 fC event at BL = 16, SLOPE = 8
 * bench found singular matrices and stopped under KLU.
 .options method=trap reltol=1e-3 klu
 
+* The CSA has a second operating point with IN low. With the drawn core the
+* DC solve at ss fell into it and stopped, so a guess near the working point
+* starts it; .nodeset only steers the first iterations.
+.nodeset v(in)=2.3 v(xch.xcore.xfe.csa_out)=2.3
+
 .param ileak   = 1e-10
 .param qevent  = 6e-15
 * FORCE after the two searches that follow reset (they end near 1.9 us),

@@ -12,6 +12,11 @@ whole channel power over 20 us with one 6 fC event
 * prints, at every corner, in about half the time.
 .options method=trap reltol=1e-3
 
+* The CSA has a second operating point with IN low. With the drawn core the
+* DC solve at ss fell into it and stopped, so a guess near the working point
+* starts it; .nodeset only steers the first iterations.
+.nodeset v(in)=2.3 v(xch.xcore.xfe.csa_out)=2.3
+
 .param ileak    = 1e-10
 .param qevent   = 6e-15
 .param tevent   = 4u

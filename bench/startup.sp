@@ -11,6 +11,10 @@ front end start-up: power-up from zero and release from the stalled state
 .param ileak = 1e-10
 .param tedge = 5u
 
+* A truncation tolerance of 1 in place of 7 keeps a 20 us step from landing
+* on the stalled CSA's release, which collapsed the timestep at ff and -20 C.
+.options trtol=1
+
 * ----------------------------------------------------------------------------
 * power-up copy
 * ----------------------------------------------------------------------------

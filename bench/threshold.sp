@@ -14,6 +14,11 @@ hit threshold: 0.08 fC must not fire and 0.15 fC must, BL = 16, SLOPE = 8
 * bench found singular matrices and stopped under KLU.
 .options method=trap reltol=1e-3 klu
 
+* The CSA has a second operating point with IN low. With the drawn core the
+* DC solve at ss fell into it and stopped, so a guess near the working point
+* starts it; .nodeset only steers the first iterations.
+.nodeset v(in)=2.3 v(xch.xcore.xfe.csa_out)=2.3
+
 .param ileak   = 1e-10
 .param tforce  = 30u
 

@@ -583,3 +583,76 @@ Start from an empty holder and a timer that could wrap
    "timestep too small" at 0.45 ms, with Newton naming ibias_s, the
    stalled copy's IBIAS pin; it is listed under crossings in
    signoff/pending.
+
+Layout of the CSA core
+----------------------
+
+Gates shut in by the guard ring
+   The kit's device generator with a guard ring left no way out for the
+   gate. Its gate bar is too thin for a via, and the ring's metal1 closes
+   around it. The devices are drawn without the ring, with the gate bar
+   taken out to the left in metal1, and with tap columns of the script's
+   own on both sides.
+
+Well ties too far from the input device (LU.a)
+   The input device as one row of 72 fingers had a single tap column, and
+   its middle was 30 um from a well tie against the 20 um of LU.a, as were
+   the replica MR (10 fingers of 4 um) and the 40 um feedback MOS. The input
+   device is now four segments of 18 fingers and MR two of 5, each with a
+   tap column on either side, and a channel of 20 um or more has a tie strip
+   along its gate. LVS merges the parallel segments.
+
+Tap well and contact ends (NW.e1, M1.c1, TGO.f)
+   The first tap columns had 0.5 um of NWell around them against 0.62, their
+   metal1 stopped flush with the contacts at the ends, and the 0.3 um tie
+   strip of the feedback MOS left a 0.84 um sliver of thick oxide against
+   0.86. The well now reaches 0.65 um past each tie, the metal1 0.05 um past
+   the contacts, and the tie strip is 0.4 um wide.
+
+Floating dummy capacitors
+   The dummy cap_cmim units first had their plates tied only to each other.
+   The extracted loop bench then stopped with a singular matrix at their
+   floating nodes. Both plates of each dummy are now on VSS, and LVS drops
+   them as shorted devices.
+
+No operating point with the fingers apart
+   Magic's extraction gives one instance a finger, 213 transistors in the
+   core. With that netlist the DC solve failed, the fallback transient
+   stopped before the bias filters had settled, and the loop bench found
+   the CSA in its low state (IN at 0.86 V, P1 at VDDA) and printed no
+   margin. The extraction now merges parallel fingers into one multi-finger
+   device as the schematic draws it (scripts/merge_fingers.py), which also
+   keeps each device's mismatch to its whole area, and the operating point
+   is found directly, equal to the schematic's.
+
+Wiring from IN to FB added to Cf
+   The first extraction had 19 fF from IN to FB, mostly from their metal4
+   tracks side by side along the channel. Cf rose from 49 to 68 fF, the
+   noise bench's gain fell from 15.8 to 11.7 uV/e at tt and the ENC rose
+   from 237 to 283 e. IN and FB now lie at the two ends of the channel, a
+   single finger gets short buses, its pins stand clear of the tap risers,
+   and the joined bottom plates of Cf and Cinj reach IN once, away from the
+   FB riser. That leaves 3.5 fF, and Cf is drawn at 5.45 um instead of
+   5.65 um so that the total stays at the 48.8 fF of the schematic (and of Cinj) (ENC 241 e at
+   tt, noise bench on the extracted core).
+
+Whole-channel operating point at ss with the drawn core
+   With the extracted core the threshold bench's DC solve at ss failed
+   through gmin and source stepping, and the fallback transient stopped
+   with "timestep too small" with IN at 1.16 V, in the CSA's second
+   operating point. The same deck with the schematic core converged after
+   gmin stepping, and so did the extracted one without its wiring
+   capacitors or its junction areas, so the solve was on an edge rather
+   than wrong. The whole-channel decks (channel, threshold, power) now
+   give ``.nodeset`` guesses of 2.3 V on IN and the CSA output, which only
+   steer the first iterations. The DC solve then converges at once to the
+   schematic's point (IN 2.284 V at ss) and the threshold rows are met.
+
+Start-up bench stopped at the cold fast crossing
+   With fast transistors, slow resistors and capacitors, -20 C and 3.6 V
+   the start-up bench stopped with "timestep too small" at 0.45 ms, where
+   the stalled CSA's folded node falls 1.8 V in about 10 us and a 20 us
+   step landed on the edge. A truncation tolerance of 1 in place of 7
+   (``.options trtol=1`` in the bench) shortens the step ahead of the edge.
+   The runs, what else was tried and the figures with the option are in
+   the crossings document (Crossings of the specified ranges, section 4).

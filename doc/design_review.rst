@@ -371,8 +371,10 @@ The table below lists each finding with its failing case.
      - serious
      - The next ENC attempt aims at those devices, and the layout script takes
        the input device's size from values at its top.
-     - not done, under the ENC's next attempt (nyapeakslope:spec:enc) and
-       layout
+     - the layout script takes the input device's finger width, length,
+       fingers per segment and segments from values at its top
+       (layout/csa_core.tcl); the ENC's next attempt is not done, under
+       nyapeakslope:spec:enc
    * - DR-51
      - SETTLE after reset did not cover the holder's start from empty, and a
        longer SETTLE would have wrapped the 16-bit timer.

@@ -12,6 +12,16 @@
 # to its net's metal4 track in the channel above the row.
 
 # ----------------------------------------------------------------------------
+# input device
+# ----------------------------------------------------------------------------
+# Finger width and length as in the schematic's M1, drawn as segments with a
+# well tie on either side (LU.a), and a two-finger dummy at each end.
+set input_w        50
+set input_l        0.45
+set input_fingers  18
+set input_segments 4
+
+# ----------------------------------------------------------------------------
 # drawing helpers
 # ----------------------------------------------------------------------------
 proc snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
@@ -75,6 +85,8 @@ proc fet {type w l nf gate even odd bulk} {
     set well_top [expr {$tie_top + 0.65}]
 
     # even columns up to the top bus, odd columns down to the bottom bus
+    # A single finger gets short buses, and its pins stand clear of the tap
+    # risers, since IN beside FB adds to Cf.
     set bus_top [expr {max($top, $well_top) + 0.25}]
     set bus_bot [expr {min($bottom, -$half - 0.65) - 0.25}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -85,10 +97,20 @@ proc fet {type w l nf gate even odd bulk} {
             rect metal2 [expr {$x - 0.1}] [expr {$bus_bot - 0.4}] [expr {$x + 0.1}] 0
         }
     }
-    rect metal2 [expr {$x0 - 0.5}] $bus_top [expr {$xn + 0.5}] [expr {$bus_top + 0.4}]
-    rect metal2 [expr {$x0 - 0.5}] [expr {$bus_bot - 0.4}] [expr {$xn + 0.5}] $bus_bot
-    pin $even [expr {$x0 + 0.25 * $span}] [expr {$bus_top + 0.2}] metal2
-    pin $odd  [expr {$x0 + 0.75 * $span}] [expr {$bus_bot - 0.2}] metal2
+    set inset [expr {min(2.0, $span / 4.0)}]
+    if {$nf == 1} {
+        set even_x [expr {$x0 + $inset}]
+        set odd_x  [expr {$xn - $inset}]
+        lassign [list $x0 $even_x $odd_x $xn] even_from even_to odd_from odd_to
+    } else {
+        set even_x [expr {$x0 + 0.25 * $span}]
+        set odd_x  [expr {$x0 + 0.75 * $span}]
+        lassign [list $x0 $xn $x0 $xn] even_from even_to odd_from odd_to
+    }
+    rect metal2 [expr {$even_from - 0.5}] $bus_top [expr {$even_to + 0.5}] [expr {$bus_top + 0.4}]
+    rect metal2 [expr {$odd_from - 0.5}] [expr {$bus_bot - 0.4}] [expr {$odd_to + 0.5}] $bus_bot
+    pin $even $even_x [expr {$bus_top + 0.2}] metal2
+    pin $odd  $odd_x  [expr {$bus_bot - 0.2}] metal2
 
     # gate bar out to the left
     set xg [expr {$x0 - 1.0}]
@@ -119,24 +141,29 @@ proc fet {type w l nf gate even odd bulk} {
 # ----------------------------------------------------------------------------
 # Cf and Cinj with a ring of dummies
 # ----------------------------------------------------------------------------
-# Three rows of four 5.65 um units at 10 um by 12 um. Cf and Cinj sit in the
-# middle of the middle row. A dummy has both plates on VSS, so LVS drops it.
+# Three rows of 5.65 um units at 10 um by 12 um. Cf is 5.45 um, since the
+# wiring adds about 3.5 fF from IN to FB. Cf and Cinj sit in the
+# middle of the middle row, their bottom plates joined and taken to IN once,
+# away from the FB riser. A dummy has both plates on VSS, so LVS drops it.
 load csa
 set cmim [magic::gencell_makecell sg13g2::cap_cmim w 5.65 l 5.65]
+set cf   [magic::gencell_makecell sg13g2::cap_cmim w 5.45 l 5.45]
 load csa
 for {set row -1} {$row <= 1} {incr row} {
     for {set col 0} {$col < 4} {incr col} {
         set x [expr {5.0 + 10.0 * $col}]
         set y [expr {12.0 * $row}]
-        place $cmim $x $y
+        place [expr {$row == 0 && $col == 1 ? $cf : $cmim}] $x $y
         set dir [expr {$row < 0 ? -1 : 1}]
         if {$row == 0 && ($col == 1 || $col == 2)} {
             # top plate up to its pin, bottom plate down to its pin
             set top_net [expr {$col == 1 ? "fb" : "inj"}]
             rect metal6 [expr {$x + 0.8}] [expr {$y + 2.0}] [expr {$x + 2.44}] [expr {$y + 6.82}]
             pin $top_net [expr {$x + 1.62}] [expr {$y + 6.0}] metal6
-            rect metal5 [expr {$x - 2.5}] [expr {$y - 6.5}] [expr {$x - 1.5}] [expr {$y - 3.0}]
-            pin in [expr {$x - 2.0}] [expr {$y - 6.0}] metal5
+            if {$col == 2} {
+                rect metal5 [expr {$x - 2.5}] [expr {$y - 6.5}] [expr {$x - 1.5}] [expr {$y - 3.0}]
+                pin in [expr {$x - 2.0}] [expr {$y - 6.0}] metal5
+            }
         } else {
             rect metal5 [expr {$x - 1.0}] [expr {$y + $dir * 3.0}] [expr {$x + 1.0}] [expr {$y + $dir * 6.5}]
             rect metal6 [expr {$x - 0.82}] [expr {$y + $dir * 2.0}] [expr {$x + 0.82}] [expr {$y + $dir * 6.32}]
@@ -150,29 +177,29 @@ rect metal5 18.0 -1.0 22.0 1.0
 # ----------------------------------------------------------------------------
 # devices, left to right
 # ----------------------------------------------------------------------------
-#   type          w     l     nf  gate   even   odd    bulk
-fet sg13_hv_pmos  0.5   4     1   in     fb     in     vdda
-fet sg13_hv_pmos  0.5   40    1   vgf    fb     in     fb
-fet sg13_hv_pmos  0.5   40    1   vgf    fb     in     fb
-fet sg13_hv_pmos  5     4     5   vgf    fb     vgf    fb
-fet sg13_hv_pmos  5     4     5   vgf    fb     vgf    fb
-fet sg13_hv_pmos  50    0.45  2   vdda   vdda   vdda   vdda
-fet sg13_hv_pmos  50    0.45  18  in     vdda   p1     vdda
-fet sg13_hv_pmos  50    0.45  18  in     vdda   p1     vdda
-fet sg13_hv_pmos  50    0.45  18  in     vdda   p1     vdda
-fet sg13_hv_pmos  50    0.45  18  in     vdda   p1     vdda
-fet sg13_hv_pmos  50    0.45  2   vdda   vdda   vdda   vdda
-fet sg13_hv_pmos  50    0.45  8   vcp1f  p1     f      vdda
-fet sg13_hv_nmos  10    0.5   50  vcn1   f2     f      vss
-fet sg13_hv_nmos  10    1     46  nb     sn     f2     vss
-fet sg13_hv_nmos  10    2     8   vcn    f      out    vss
-fet sg13_hv_pmos  20    1     10  vcp    pc     out    vdda
-fet sg13_hv_pmos  20    2     6   vbp    vdda   pc     vdda
+#   type         w         l         nf              gate   even   odd    bulk
+fet sg13_hv_pmos 0.5       4         1               in     in     fb     vdda
+fet sg13_hv_pmos 0.5       40        1               vgf    fb     in     fb
+fet sg13_hv_pmos 0.5       40        1               vgf    fb     in     fb
+fet sg13_hv_pmos 5         4         5               vgf    fb     vgf    fb
+fet sg13_hv_pmos 5         4         5               vgf    fb     vgf    fb
+fet sg13_hv_pmos $input_w  $input_l  2               vdda   vdda   vdda   vdda
+for {set i 0} {$i < $input_segments} {incr i} {
+    fet sg13_hv_pmos $input_w  $input_l  $input_fingers  in     vdda   p1     vdda
+}
+fet sg13_hv_pmos $input_w  $input_l  2               vdda   vdda   vdda   vdda
+fet sg13_hv_pmos 50        0.45      8               vcp1f  p1     f      vdda
+fet sg13_hv_nmos 10        0.5       50              vcn1   f2     f      vss
+fet sg13_hv_nmos 10        1         46              nb     sn     f2     vss
+fet sg13_hv_nmos 10        2         8               vcn    f      out    vss
+fet sg13_hv_pmos 20        1         10              vcp    pc     out    vdda
+fet sg13_hv_pmos 20        2         6               vbp    vdda   pc     vdda
 
 # ----------------------------------------------------------------------------
 # channel: a metal4 track for each net, metal3 risers from the pins
 # ----------------------------------------------------------------------------
-set nets  {in fb inj vgf vdda p1 f f2 sn out pc vss vcp1f vcn1 vcn vcp vbp nb}
+# IN and FB lie at the two ends of the channel: their coupling adds to Cf.
+set nets  {in vdda inj vgf p1 f f2 sn out pc vss vcp1f vcn1 vcn vcp vbp nb fb}
 set ports {in out inj fb vgf vdda vss sn nb vcp1f vcn1 vcn vcp vbp}
 set track0 29.0
 set pitch  1.0

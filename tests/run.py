@@ -93,13 +93,53 @@ CASES_TABLE = [
                                 "pedestal_mean": (10.0, None, 1e-4),
                                 "pedestal_sigma": (math.sqrt(2), None, 1e-4)}),
     ("spread_missing", "spread", {"fail": ["gain_sigma_pct", "pedestal_sigma"]}),
+    ("merge_known", "merge", {"X0_w_um": (3600.0, None, 1e-6), "X0_ng": (72, None, 0),
+                              "X0_ad_um2": (684.0, None, 1e-6), "X0_ps_um": (3627.36, None, 1e-6),
+                              "X1_w_um": (10.0, None, 1e-6), "X1_ng": (1, None, 0),
+                              "X2_w_um": (5.65, None, 1e-6), "C0_ff": (3.5, None, 1e-6)}),
+    ("merge_garbled", "merge", {"fail": ["X0_w_um"]}),
+    ("merge_missing", "merge", {"fail": ["X0_w_um"]}),
 ]
 
 
 # ----------------------------------------------------------------------------
 # running
 # ----------------------------------------------------------------------------
+def merged_figures(path):
+    """w, ng and junction figures of each device in a merged netlist."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+    figures = {}
+    for line in open(path):
+        fields = line.split()
+        if not fields or fields[0][0] not in "XC":
+            continue
+        if fields[0][0] == "C":
+            value = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", fields[3])
+            figures[fields[0] + "_ff"] = float(value.group(1)) * scale[value.group(2)] * 1e15
+            continue
+        params = dict(field.split("=", 1) for field in fields if "=" in field)
+        for key, unit, factor in (("w", "um", 1e6), ("ad", "um2", 1e12), ("ps", "um", 1e6)):
+            if key in params:
+                value = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", params[key])
+                figures[f"{fields[0]}_{key}_{unit}"] = (float(value.group(1)) * scale[value.group(2)]
+                                                        * factor)
+        if "sg13_hv_" in line:
+            figures[fields[0] + "_ng"] = float(params.get("ng", 1))
+    return figures
+
+
 def run_case(name, kind):
+    if kind == "merge":
+        out = os.path.join("build", "tests", name + ".spice")
+        os.makedirs(os.path.join(ROOT, "build", "tests"), exist_ok=True)
+        if os.path.exists(os.path.join(ROOT, out)):
+            os.remove(os.path.join(ROOT, out))
+        command = [sys.executable, os.path.join("scripts", "merge_fingers.py"),
+                   os.path.join(CASES, name + ".spice"), out]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            return result.returncode, {}
+        return 0, merged_figures(os.path.join(ROOT, out))
     if kind == "deck":
         command = ["ngspice", "-b", os.path.join(CASES, name + ".sp")]
     else:

@@ -77,14 +77,14 @@ C {lab_pin.sym} 240 380 0 0 {name=l78 lab=vgf}
 C {lab_pin.sym} 280 350 0 0 {name=l79 lab=fb}
 C {lab_pin.sym} 280 380 0 0 {name=l80 lab=fb}
 T {500x replica, 35 pA saturation keeps Rf Cf near 10 us at 100 pA} 220 430 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 380 0 0 {name=CF model=cap_cmim w=5.65u l=5.65u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 380 0 0 {name=CF model=cap_cmim w=5.45u l=5.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 350 0 0 {name=l85 lab=fb}
 C {lab_pin.sym} 780 410 0 0 {name=l86 lab=in}
-T {50 fF with fringe} 740 430 0 0 0 0.2 0.2 {}
+T {45.4 fF, and 3.5 fF from IN to FB in the drawn core make the 48.8 fF of Cinj} 740 430 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 380 0 0 {name=CI model=cap_cmim w=5.65u l=5.65u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 350 0 0 {name=l87 lab=inj}
 C {lab_pin.sym} 1040 410 0 0 {name=l88 lab=in}
-T {50 fF, same as Cf} 1000 430 0 0 0 0.2 0.2 {}
+T {48.8 fF, the total of Cf with its wiring} 1000 430 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 380 0 0 {name=MS l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 350 0 0 {name=l153 lab=fb}
 C {lab_pin.sym} 1980 380 0 0 {name=l154 lab=in}

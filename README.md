@@ -66,17 +66,27 @@ The idle threshold rose by about a code from the 4.0 to 4.4 codes of the earlier
 
 After power-up the CSA settles within about 0.75 ms, and the shaper output reaches its baseline within about 10 ms at the corners (same run) and 11.5 ms at the slowest point found, slow transistors with slow capacitors at 70 C and 3.0 V (hand runs of the start-up bench's deck at commit 1468c95, doc/design_notes.rst), because the baseline holder's capacitor starts empty. A stalled CSA with an empty holder recovers as fast, since a small clamp holds the shaper output below the peak hold's input limit. The control waits 20 ms after reset (START_CYCLES) before its first search. One point of the range, fast transistors with slow resistors and capacitors at -20 C and 3.6 V, stops the start-up deck with "timestep too small" at 0.45 ms and is not measured; it stands in `signoff/pending` under crossings.
 
-## 3 Running it
+## 3 Layout of the CSA core
+
+The charge amplifier's core (input device, cascodes, folding sink and load, feedback MOS and its replica, start-up clamp, Cf and Cinj) is drawn by one Magic script, `layout/csa_core.tcl`, which places the kit's device generators and draws straight wires between them. Its bias network (`csa_bias`) is a separate leaf that is not drawn. The picture below is written by `scripts/layout_png.py` (`make picture`) from the script's GDS.
+
+![Drawn CSA core](doc/csa_layout.png)
+
+The devices stand in one row under a channel of metal4 tracks, one a net, which metal3 risers join to each device's pins. The input device is four segments of 18 fingers with a tap column on either side of each (the latch-up rule allows 20 um to a well tie) and a two-finger dummy at each end. Cf and Cinj are cap_cmim units side by side in the middle of a three-by-four array whose other ten units are dummies on VSS. IN and FB run at the two ends of the channel, since any wiring between them adds to Cf. The extraction leaves 3.5 fF from IN to FB, so Cf is drawn at 5.45 um against Cinj's 5.65 um and the feedback capacitance stays at Cinj's 48.8 fF (typical). The core is 523 um by 72 um (37622 um2 by signoff's count).
+
+`signoff/csa.toml` signs the core off alone: the kit's KLayout DRC decks, LVS by Magic and netgen against the schematic, and the loop row on the extracted core, with the bias network and the loop's loads as schematics. The netlist that every bench simulates is the project's own extraction: Magic extracts the core flat with capacitance only, and `scripts/merge_fingers.py` merges each device's parallel fingers into one multi-finger device as the schematic draws it, so that a device's mismatch is drawn for its whole area and the DC solve finds the schematic's operating point (doc/design_notes.rst, Layout of the CSA core). signoff checks that this netlist matches the schematic and holds at least half of Magic's own capacitance.
+
+## 4 Running it
 
 The main job converts one 6 fC event through the whole channel at typical, with the control running in d_cosim:
 
     make channel
 
-The tests build everything (leaf netlists with xschem, the control in Icarus and Verilator and as sg13g2_stdcell cells with Yosys), run the known-answer tests of the project's measurement code, run the sign-off on each configuration in `signoff/`, and print the open items:
+The tests build everything (leaf netlists with xschem, the CSA core's layout and extraction with Magic, the control in Icarus and Verilator and as sg13g2_stdcell cells with Yosys), run the known-answer tests of the project's measurement code, run the sign-off on each configuration in `signoff/`, and print the open items:
 
     make test
 
-The project needs `signoff`, its sign-off command, on the PATH, with xschem, ngspice, Icarus Verilog, Verilator, Yosys, the OpenROAD flow and the IHP SG13G2 kit under `$PDK_ROOT`. CI runs `.ci/run`, which checks for them and calls `make test`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item of `signoff/pending`.
+The project needs `signoff`, its sign-off command, on the PATH, with xschem, Magic, ngspice, Icarus Verilog, Verilator, Yosys, the OpenROAD flow and the IHP SG13G2 kit under `$PDK_ROOT`. CI runs `.ci/run`, which checks for them and calls `make test`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item of `signoff/pending`.
 
 The known-answer tests (`make check`, `tests/run.py` with its cases in `tests/cases/`) run the benches' shared measurement scripts in `bench/measure/` (ENC, INL, Tian loop margin, worst of a set, settling, code reading), the power sum and the spread table on inputs with known answers, and check that a missing or garbled input fails.
 
@@ -88,7 +98,11 @@ The one-device split of the pole-zero path and the first shaper stage's DC feedb
 
     make split
 
-## 4 Run time
+Each block's shortest bench runs once at the crossings of the specified ranges (doc/crossings.rst), outside CI:
+
+    make crossings
+
+## 5 Run time
 
 The whole run of `.ci/run` on a clean clone of commit 2b711c7, with an empty HOME and no other work on the machine, took 18 minutes of wall time on the 8 hardware threads of this machine on 2026-12-23, of which the sign-off took 1063 s, and 128 minutes of user CPU time. That is inside the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes. The whole-channel decks (channel and threshold) are 47% of it.
 
@@ -109,7 +123,7 @@ The table below gives the time of each bench in that run, as the sum over its ru
 | ramp, loops, hold, comparator, level_up, baseline_dac, logic | 28 | | 3.7 | |
 | Total | 66 | | 128.9 | 160 |
 
-## 5 Pins
+## 6 Pins
 
 The macro has the pins below. Logic pins swing between VSS and VDDD, and analog pins are referred to VSS.
 
@@ -119,7 +133,7 @@ The macro has the pins below. Logic pins swing between VSS and VDDD, and analog 
 | VDDD | supply | 1.08 to 1.32 V | logic supply |
 | VSS | supply | 0 V | common ground and substrate |
 | IN | in | analog | strip input, positive charge (holes) |
-| INJ | in | analog | test-pulse input, a step of Q/Cinj (Cinj = 50 fF) |
+| INJ | in | analog | test-pulse input, a step of Q/Cinj (Cinj = 48.8 fF, typical) |
 | IBIAS | in | 10 uA into the pin | reference for every bias but the shaper's |
 | ISHAPE | in | 10 uA into the pin | reference for the shaper's transconductors |
 | CLK | in | VDDD | 50 MHz conversion clock |
@@ -131,7 +145,7 @@ The macro has the pins below. Logic pins swing between VSS and VDDD, and analog 
 | VALID | out | VDDD | high from the code latch until the next hit or FORCE |
 | BUSY | out | VDDD | high from a hit until idle, while FORCE is pending and during every settle and search |
 
-## 6 Operation
+## 7 Operation
 
 The conversion control (`rtl/conversion_control.sv`) runs on CLK. CMP and FORCE pass through two-flop synchronisers, and BL and SLOPE are sampled so that a change of either restarts the settle. Its states are listed below.
 
@@ -161,21 +175,22 @@ The parameters are set as below in the product and in the transistor benches, wh
 | RESET_TIMEOUT, SEARCH_TIMEOUT | 64, 64 | 64, 64 |
 | ARM_CYCLES | 4 | 4 |
 
-## 7 Trim
+## 8 Trim
 
 BL moves the baseline holder's target by half a code a step, and SLOPE sets the ramp current to 1 + (SLOPE - 8) x 1.5% of nominal, which covers -12% to +10.5%. The step is bounded by the gain row: half a step at the lowest setting, with the step's DNL and the model's gain error, must stay inside 1.5%. The pedestal is found with forced conversions by a binary search of BL, in which a code of 0 counts as below target, and SLOPE is chosen from 1 fC and 5 fC injections so that (C5 - C1)/4 is closest to 36. After reset the control waits START_CYCLES, the holder charging from an empty capacitor at the slowest point of the range, and after every change of BL or SLOPE it waits SETTLE_CYCLES, five of the holder's slowest time constants, so the first FORCE after reset needs a time-out above 20 ms and each later one above 0.88 ms. Every step waits for VALID with a time-out and one retry. The procedure on the real-number model is not built yet.
 
-## 8 Files
+## 9 Files
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf schematics (csa, gm_resistor, shaper, baseline_dac, peak_hold, ramp, comparator, bias, level_up) |
+| xschem/ | leaf schematics (csa, csa_bias, gm_resistor, shaper, baseline_dac, peak_hold, ramp, comparator, bias, level_up) |
+| layout/ | Magic script of the drawn CSA core |
 | spice/ | hand-written levels above the leaves: front_end, channel_core and the channel macro |
 | rtl/ | conversion control, its synthesis script and the Verilator run |
 | bench/ | ngspice benches, the logic bench and the control's bench settings |
-| scripts/ | power, logic and flow benches, the gate netlist to SPICE writer, the loop opener and the spread table |
+| scripts/ | power, logic and flow benches, the gate netlist to SPICE writer, the loop opener, the spread table, the finger merger of the extraction, the layout picture and the crossings run |
 | flow/ | OpenROAD flow configuration and constraints of the control |
 | signoff/ | locked limits, configuration and open items |
 | bench/measure/ | measurement scripts that the benches source (ENC, INL, loop margin, worst of a set, settling, code) |
 | tests/ | known-answer tests of the measurement code, with their cases in tests/cases/ |
-| doc/ | design notes, the review table and the mismatch spread |
+| doc/ | design notes, the review table, the mismatch spread, the crossings and the layout picture |
