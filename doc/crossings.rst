@@ -32,14 +32,14 @@ last crossing keeps typical HBT models.
      - 1.08 V
      - 70 C
      - slow (wcs)
-     - block benches, startup, linearity
+     - block benches, startup, linearity, spread
    * - ff_3v0_70c
      - ff
      - 3.0 V
      - 1.08 V
      - 70 C
      - fast (bcs)
-     - block benches, startup, linearity
+     - block benches, startup, linearity, spread
    * - sf_3v6_m20c
      - sf
      - 3.6 V
@@ -53,14 +53,14 @@ last crossing keeps typical HBT models.
      - 1.2 V
      - 27 C
      - slow (wcs)
-     - block benches, startup, linearity
+     - block benches, startup, linearity, spread
    * - tt_3v3_27c_bcs
      - tt
      - 3.3 V
      - 1.2 V
      - 27 C
      - fast (bcs)
-     - block benches, startup, linearity
+     - block benches, startup, linearity, spread
    * - ff_3v6_m20c_wcs
      - ff
      - 3.6 V
@@ -76,14 +76,21 @@ cell is contained in the ramp and loop_ramp benches and in every bench of
 the front end. The sf crossing is the case of design review finding DR-08
 (Design review, finding DR-08): the level shifter's own bench and the
 threshold bench, the shortest whole-channel bench that contains the level
-shifter and the conversion control, are run there. The channel, power,
-trimmed, spread, noise and flow benches are not run at the crossings.
+shifter and the conversion control, are run there. The spread bench, the
+short chain from the charge to the untrimmed code, runs once without its
+mismatch samples at the four crossings of slow or fast passives, for
+design review finding DR-49 (the reset gap against the ramp's code). The
+channel, power, trimmed, noise and flow benches are not run at the
+crossings.
+
+Every bench simulates the CSA core from its extracted layout and the other
+blocks from their schematics, as in the sign-off.
 
 2 Results
 ---------
 
-Every figure that was measured met its limit, and no row was missed. The
-start-up bench at ff_3v6_m20c_wcs stopped before its figures (section 4).
+Every row was met at every crossing where its bench ran, and every run gave
+its figures, the start-up bench at ff_3v6_m20c_wcs included (section 4).
 At the sf crossing of DR-08 the level shifter rises in 1.19 ns and falls in
 3.06 ns into 300 fF, and the whole channel stays quiet at 0.08 fC and
 starts a conversion at 0.15 fC. The smallest margins are the peak hold
@@ -94,9 +101,7 @@ output resistance (13.5 kOhm against 15 kOhm at ss_3v0_70c) and the hold
 settling (0.443 us against 0.5 us at ss_3v0_70c).
 
 The table below gives each row's figure at each crossing, with the row's
-limit. A row is judged on the schematic netlists. "failed" marks a run
-that gave no figure, and "not run" a bench that is not run at that
-crossing.
+limit. "not run" marks a bench that is not run at that crossing.
 
 .. list-table::
    :header-rows: 1
@@ -127,92 +132,92 @@ crossing.
      - not run
    * - startup_offset
      - min -10, max 10 mV
-     - -0.0127
-     - 0.00881
+     - -0.0126
+     - 0.00894
      - -0.0667
      - -0.108
      - not run
-     - failed
+     - -0.166
    * - startup_stalled_offset
      - min -10, max 10 mV
-     - -0.0127
-     - 0.00883
-     - -0.0667
+     - -0.0126
+     - 0.00895
+     - -0.0668
      - -0.108
      - not run
-     - failed
+     - -0.166
    * - startup_drift
      - min -0.1, max 0.1 mV
-     - -8.6e-05
-     - -4.03e-05
-     - -9.43e-05
-     - -0.000121
+     - -4.29e-06
+     - -9.37e-06
+     - -0.000133
+     - -1.53e-05
      - not run
-     - failed
+     - 6.76e-05
    * - startup_stalled_drift
      - min -0.1, max 0.1 mV
-     - -0.000108
-     - -2.05e-05
-     - -7.87e-05
-     - -1.09e-05
+     - -3.45e-06
+     - -1.9e-06
+     - -0.000175
+     - -0.00013
      - not run
-     - failed
+     - 5.52e-05
    * - startup_csa_settle
      - max 2 ms
-     - 0.657
-     - 0.71
-     - 0.733
-     - 0.686
+     - 0.682
+     - 0.752
+     - 0.765
+     - 0.717
      - not run
-     - failed
+     - 0.933
    * - startup_stalled_csa_settle
      - max 2 ms
-     - 0.617
-     - 0.69
-     - 0.713
-     - 0.666
+     - 0.647
+     - 0.728
+     - 0.737
+     - 0.696
      - not run
-     - failed
+     - 0.91
    * - startup_shaper_settle
      - max 20 ms
-     - 11.4
+     - 11.5
      - 8.16
      - 10
-     - 8.18
+     - 8.2
      - not run
-     - failed
+     - 8.41
    * - startup_stalled_shaper_settle
      - max 20 ms
      - 11.5
-     - 8.22
+     - 8.2
      - 10.1
      - 8.24
      - not run
-     - failed
+     - 8.45
    * - inl
      - max 1 % FS
-     - 0.175
-     - 0.347
-     - 0.249
-     - 0.424
+     - 0.147
+     - 0.265
+     - 0.212
+     - 0.366
      - not run
      - not run
    * - stability_csa
      - min 60 deg
-     - 85.7
-     - 85.3
-     - 85.6
-     - 85.3
      - 85.4
-     - 85.5
+     - 85
+     - 85.3
+     - 85
+     - 85.1
+     - 85.2
    * - csa_loop_gain
      - min 100
-     - 532
-     - 380
-     - 563
-     - 442
-     - 509
-     - 564
+     - 481
+     - 349
+     - 510
+     - 405
+     - 464
+     - 512
    * - stability_shaper
      - min 45 deg
      - 85.7
@@ -223,12 +228,12 @@ crossing.
      - 85.7
    * - shaper_baseline_shift
      - max 0.5 codes
-     - -0.0681
-     - -0.0581
-     - -0.0447
-     - 0.000468
-     - 0.0424
-     - -0.0115
+     - -0.131
+     - 0.00788
+     - -0.105
+     - 0.0661
+     - 0.0513
+     - -0.0674
    * - stability_hold
      - min 45 deg
      - 52.7
@@ -358,9 +363,38 @@ crossing.
      - 1.61e-05
      - 1.43e-05
 
-Each run is a single ngspice thread. The wall time of each run in seconds
-is given in the table below. The 70 runs took 1228 s in all, about
-20 CPU minutes.
+The spread bench has no row at a crossing, since its rows are mismatch
+sigmas at the typical corner. Its untrimmed gain and pedestal, in the table
+below, stay inside the ranges that SLOPE and BL reach with two steps to
+spare (32.76 to 38.70 codes/fC and 1.5 to 15 codes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spread bench figure
+     - ss_3v0_70c
+     - ff_3v0_70c
+     - tt_3v3_27c_wcs
+     - tt_3v3_27c_bcs
+     - sf_3v6_m20c
+     - ff_3v6_m20c_wcs
+   * - untrimmed_gain
+     - 36.489
+     - 33.881
+     - 36.996
+     - 34.439
+     - not run
+     - not run
+   * - untrimmed_pedestal
+     - 9.7483
+     - 7.7978
+     - 8.7058
+     - 7.0245
+     - not run
+     - not run
+
+The table below gives the wall time of each run in seconds, with eight
+runs at a time on the 8 hardware threads of this machine.
 
 .. list-table::
    :header-rows: 1
@@ -377,112 +411,120 @@ is given in the table below. The 70 runs took 1228 s in all, about
      - -
      - -
      - -
-     - 209
+     - 223
      - -
    * - startup
-     - 36
-     - 45
-     - 42
-     - 45
+     - 58
+     - 57
+     - 56
+     - 56
      - -
-     - 34
+     - 69
    * - linearity
-     - 48
-     - 51
-     - 51
-     - 50
+     - 53
+     - 54
+     - 53
+     - 53
+     - -
+     - -
+   * - spread
+     - 90
+     - 94
+     - 97
+     - 100
      - -
      - -
    * - loop_csa
-     - 6
-     - 7
-     - 8
-     - 8
-     - 11
-     - 9
-   * - loop_shaper
-     - 8
-     - 8
      - 10
      - 9
-     - 11
      - 9
+     - 11
+     - 14
+     - 11
+   * - loop_shaper
+     - 9
+     - 10
+     - 10
+     - 12
+     - 16
+     - 11
    * - shaper
-     - 37
-     - 37
-     - 40
-     - 39
      - 41
-     - 40
+     - 41
+     - 43
+     - 44
+     - 48
+     - 43
    * - loop_hold
-     - 22
-     - 19
+     - 23
      - 24
-     - 22
+     - 25
+     - 30
+     - 34
      - 29
-     - 27
    * - hold
      - 5
      - 5
-     - 4
+     - 5
      - 4
      - 5
      - 5
    * - comparator
-     - 2
-     - 2
+     - 3
      - 2
      - 3
      - 2
      - 2
+     - 3
    * - level_up
      - 2
      - 2
-     - 1
-     - 1
+     - 2
+     - 2
      - 2
      - 2
    * - loop_ramp
-     - 4
+     - 5
+     - 5
+     - 5
      - 5
      - 6
-     - 5
-     - 5
-     - 5
+     - 4
    * - ramp
      - 7
-     - 8
-     - 8
-     - 8
+     - 7
+     - 7
+     - 7
      - 8
      - 7
    * - baseline_dac
      - 2
+     - 1
      - 2
      - 2
-     - 1
-     - 1
+     - 2
      - 1
 
 3 Run
 -----
 
-The results were made with the steps of ``make crossings``: the netlist and
-RTL builds, then scripts/crossings.sh with two runs at a time (JOBS=2). They
-were run on a copy of commit 9c77278 with the working tree of this
-document, that is with the crossing configuration and the script added. The
-script runs each bench at its crossing with ``signoff sim`` on the crossing
-configuration, keeps going after a failed run, prints every run's rows, and
-exits non-zero when a run gives no figures.
+The results above are from ``make crossings`` on commit 681d355, with eight
+runs at a time (JOBS=8), on 2026-12-24. The target builds the netlists, the
+layout and the RTL, then runs scripts/crossings.sh, which runs each bench at
+its crossing with ``signoff sim`` on the crossing configuration
+(signoff/crossings.toml), keeps going after a failed run, prints every run's
+rows, exits non-zero when a run gives no figures, and writes the tables of
+section 2 with scripts/crossings_table.py. The 74 runs took 1809 s of wall
+time in all.
 
 ::
 
-    make crossings
+    JOBS=8 make crossings
 
-The same runs on a copy of commit 6401dc9, before the CSA was split into
-its core and bias network, gave the same verdicts. The CSA loop gain and the INL
-moved by under 1%, and the start-up drifts, which are near zero, by under
-0.0002 mV.
+An earlier round of the same runs, on copies of commits 6401dc9 and 9c77278
+with the schematic CSA and before the start-up fix of section 4, gave the
+same verdicts except for the start-up bench at ff_3v6_m20c_wcs, which
+stopped.
 
 4 Start-up bench at ff_3v6_m20c_wcs
 -----------------------------------
@@ -545,10 +587,10 @@ corner can stop another. With a tighter truncation tolerance the step
 control shortens the step ahead of both edges, and the bench completed at
 every corner tried.
 
-4.3 Proposed fix
-~~~~~~~~~~~~~~~~
+4.3 Fix
+~~~~~~~
 
-The start-up bench should carry ``.options trtol=1``, with a comment giving
+The start-up bench now carries ``.options trtol=1``, with a comment giving
 the reason. The option tightens the time-step control of the transient
 alone. It changes no device, stimulus, step limit or limit of the
 specification, and the 20 us step limit stays. It was checked with the
@@ -617,3 +659,8 @@ to 51 s.
      - 8.41 and 8.45
      - 6.2e-05
      - 60
+
+With the extracted CSA core (commit 681d355) the bench completes at
+ff_3v6_m20c_wcs with every row met (section 2), and the sign-off run of the
+same tree meets the start-up rows at the three corners of the
+specification.

@@ -80,7 +80,8 @@ The table below lists each finding with its failing case.
      - serious
      - Contention-free level_up, no bias pin.
      - level_up at every corner (rows level_up_rise and level_up_fall);
-       mos_sf crossing under crossings
+       level_up and threshold at the mos_sf crossing (Crossings of the
+       specified ranges, section 2)
    * - DR-09
      - Six mismatch samples of four whole-channel conversions would not fit
        in CI.
@@ -340,7 +341,7 @@ The table below lists each finding with its failing case.
        load degeneration resistor restores the hold loop's margin.
      - loop_hold (row stability_hold, 47.75 deg at ff with the loads);
        loop_csa, loop_shaper and loop_ramp with the channel's loads; the
-       crossings under crossings
+       crossings (Crossings of the specified ranges, section 2)
    * - DR-47
      - One feedback MOS against eight copies kept its own 4% of current spread
        in the pole-zero ratio.
@@ -364,7 +365,8 @@ The table below lists each finding with its failing case.
        label beside the PTAT step says what it tracks.
      - shaper, by hand at slow capacitors and 70 C (Design notes, Holder
        slower away from the corner pairing); the
-       spread and shaper benches at the crossings under crossings
+       spread and shaper benches at the crossings (Crossings of the specified
+       ranges, section 2)
    * - DR-50
      - The ENC at 10 pF is led by the CSA input device's parasitic terms and
        the shaper's output devices.
@@ -412,4 +414,5 @@ The table below lists each finding with its failing case.
        output.
      - moderate
      - loop_hold is driven by the CSA and shaper themselves.
-     - loop_hold at every corner; the crossings under crossings
+     - loop_hold at every corner and at the crossings (Crossings of the
+       specified ranges, section 2)
