@@ -5,11 +5,9 @@
 #       layout/csa_core.tcl, run in build/layout, writes csa.gds and the
 #       extracted netlist csa_fingers.spice
 #
-# The devices stand in one row with their centres on y = 0. Each device
-# brings its nets to four pins: the gate bar on the left, the even
-# diffusion columns on a metal2 bus above, the odd columns on a bus below,
-# and a well or substrate tap on the right. A metal3 riser takes each pin up
-# to its net's metal4 track in the channel above the row.
+# Each device brings its nets to pins (gate bar on the left, even diffusion
+# columns on a metal2 bus above, odd ones on a bus below, tap columns at
+# both sides), and a metal3 riser takes each pin to its net's metal4 track.
 
 # ----------------------------------------------------------------------------
 # input device
