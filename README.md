@@ -27,26 +27,26 @@ The analog blocks run on VDDA (3.0 to 3.6 V) and the control on VDDD (1.08 to 1.
 
 ## 2 Results
 
-The figures below are schematic figures, since no layout is extracted yet. They come from the whole sign-off run of 2026-12-23 (`.ci/run` on a clean clone of commit 2b711c7) at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The limit column gives the specification's limit, or the project's own where the specification has none. Of the 2.59 mW, 0.19 mW is the control as kit cells at transistor level without its routed clock tree (3.81 pJ a cycle while waiting, 3.98 pJ while counting, weighted by the counting cycles of the window).
+The CSA core is drawn (section 3), and every figure below is simulated with its extracted netlist (Magic, capacitance only, fingers merged). Every other block is simulated from its schematic, since none of them is drawn yet. The figures come from the whole sign-off run of 2026-12-24 (`.ci/run` on a clean clone of commit 8b5ce0c) at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The limit column gives the specification's limit, or the project's own where the specification has none. Of the 2.59 mW, 0.19 mW is the control as kit cells at transistor level without its routed clock tree (3.81 pJ a cycle while waiting, 3.98 pJ while counting, weighted by the counting cycles of the window).
 
 | Figure | tt | ss | ff | Bench | Limit |
 |---|---|---|---|---|---|
-| Code of a 6 fC event, 0 and 100 pA, BL = 16, SLOPE = 8 | 222, 222 | 232, 232 | 212, 213 | channel | 194 to 254 |
-| Hit to valid code, 6 fC, 100 pA | 10.97 us | 11.17 us | 10.79 us | channel | 12 us at ss |
+| Code of a 6 fC event, 0 and 100 pA, BL = 16, SLOPE = 8 | 221, 222 | 233, 233 | 210, 211 | channel | 194 to 254 |
+| Hit to valid code, 6 fC, 100 pA | 10.97 us | 11.19 us | 10.75 us | channel | 12 us at ss |
 | Forced conversion, untrimmed | 8 | 8 | 8 | channel | 8 ± 3 after trim |
 | Idle threshold above the held baseline | 5.03 codes | 5.31 codes | 4.83 codes | channel | |
 | 0.08 fC fires, 0.15 fC fires | no, yes | no, yes | no, yes | threshold | no, yes |
 | BUSY falls after a conversion | 0.54 us | 0.54 us | 0.54 us | channel | |
 | Untrimmed pedestal, fractional | 7.75 | 7.50 | 7.93 | trimmed | 1.5 to 15 (BL range) |
-| Untrimmed gain | 35.83 codes/fC | 37.50 codes/fC | 34.12 codes/fC | trimmed | 32.76 to 38.70 (SLOPE range) |
-| ENC, 10 pF, 100 pA, .noise estimate | 237 e | 223 e | 258 e | noise | 250 e rms |
-| Held-peak INL, 0.25 to 6 fC | 0.47% | 0.29% | 0.28% | linearity | 1% |
-| Held gain | 98.2 mV/fC | 93.5 mV/fC | 104.7 mV/fC | linearity | |
-| Peak time, 0.25 and 6 fC | 1.157, 1.156 us | 1.288, 1.283 us | 1.040, 1.049 us | linearity | |
-| Baseline shift 11 us after 6 fC | -0.02 code | 0.03 code | -0.05 code | shaper | 0.5 code |
+| Untrimmed gain | 35.78 codes/fC | 37.59 codes/fC | 33.91 codes/fC | trimmed | 32.76 to 38.70 (SLOPE range) |
+| ENC, 10 pF, 100 pA, .noise estimate | 241 e | 225 e | 264 e | noise | 250 e rms |
+| Held-peak INL, 0.25 to 6 fC | 0.39% | 0.25% | 0.22% | linearity | 1% |
+| Held gain | 98.1 mV/fC | 93.7 mV/fC | 104.0 mV/fC | linearity | |
+| Peak time, 0.25 and 6 fC | 1.163, 1.160 us | 1.293, 1.287 us | 1.048, 1.052 us | linearity | |
+| Baseline shift 11 us after 6 fC | -0.01 code | -0.03 code | 0.02 code | shaper | 0.5 code |
 | Holder time constant | 118.5 us | 105.2 us | 125.8 us | shaper | |
-| CSA A0 times beta | 503 | 554 | 376 | loop_csa | 100 |
-| CSA loop phase margin | 85.5 deg | 85.6 deg | 85.4 deg | loop_csa | 60 deg |
+| CSA A0 times beta | 457 | 500 | 344 | loop_csa | 100 |
+| CSA loop phase margin | 85.2 deg | 85.3 deg | 85.0 deg | loop_csa | 60 deg |
 | Shaper loops, least phase margin | 85.2 deg | 86.0 deg | 84.1 deg | loop_shaper | 45 deg |
 | Peak hold loop phase margin, channel loads and source | 50.7 deg | 52.6 deg | 47.8 deg | loop_hold | 45 deg |
 | Held node undershoot after an ordinary hold, after twice full scale | 328, 324 mV | 362, 368 mV | 287, 284 mV | hold | |
@@ -54,17 +54,17 @@ The figures below are schematic figures, since no layout is extracted yet. They 
 | VRST buffer phase margin | 76.3 deg | 76.8 deg | 75.6 deg | loop_ramp | 45 deg |
 | Comparator delay on the ramp | 39.3 ns | 36.7 to 36.8 ns | 41.4 to 41.5 ns | comparator | 30 to 50 ns |
 | SLOPE step | 1.500% | 1.503% | 1.496% | ramp | 1.38% to 1.62% |
-| CSA settled after power-up, after a stall | 0.72, 0.70 ms | 0.72, 0.70 ms | 0.71, 0.69 ms | startup | 2 ms |
+| CSA settled after power-up, after a stall | 0.74, 0.72 ms | 0.76, 0.73 ms | 0.75, 0.73 ms | startup | 2 ms |
 | Shaper at its baseline after power-up, after a stall | 9.1, 9.2 ms | 10.1, 10.2 ms | 7.7, 7.8 ms | startup | 20 ms |
 | Power from both supplies and the references | 2.59 mW | | | power | 3 mW |
 
-The ENC meets 250 e rms at tt and ss but not at ff, and the stretch goal of 160 e nowhere. Over the six locked mismatch samples the untrimmed pedestal's sigma is 0.89 codes and the untrimmed gain's 0.83%, inside the project's 1.5 codes and 1.25% (spread bench, same run). The gain and pedestal after trim, the model's agreement and the mismatch rows after trim need the real-number model and its trim procedure, which are not built yet. Every row not met and every part not built yet stands in `signoff/pending` with its reason, and CI prints that list.
+Against the same run with the schematic core (commit 2b711c7) the drawn core lowers the CSA's A0 times beta by about 9%, moves the codes by one or two and the ENC by up to 6 e, and moves the gains, peak times and delays by under 0.6%. The ENC meets 250 e rms at tt and ss but not at ff, and the stretch goal of 160 e nowhere. The gain and pedestal after trim, the model's agreement and the mismatch rows after trim need the real-number model and its trim procedure, which are not built yet. Every row not met and every part not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-Over the six locked mismatch samples at tt the untrimmed pedestal is 5.67 to 7.98 codes and the untrimmed gain 35.51 to 36.27 codes/fC (trimmed bench, same run), each with at least two steps of BL and SLOPE to spare. The feedback MOS is now two 0.5/40 um units in parallel and each pole-zero copy two of the same units, so that the copies match the feedback device unit for unit (doc/mismatch.rst, section 6); since each sample draws its devices in netlist order, these six are other chips than those of the earlier runs. The thirty-sample run of `make spread` at commit 3d7b599 gives a pedestal sigma of 1.23 codes, inside its budget of 1.5, and a gain sigma of 1.40% against a budget of 1.25%, which stays open; the runs before it gave 1.61 codes and 1.32% at commit 6c637c4 and 1.53 codes and 1.26% at commit 77a40c0, on other draws. The one-device split of `make split` gives the pole-zero path and the first stage's DC feedback 0.75% of the gain sigma and the shaper's later stages and the peak hold about 1.0% (doc/mismatch.rst, section 8).
+Over the six locked mismatch samples at tt the untrimmed pedestal is 4.03 to 8.50 codes and the untrimmed gain 35.31 to 35.77 codes/fC (trimmed bench, same run), each with at least two steps of BL and SLOPE to spare. The extracted core lists its devices in another order than the schematic, and each sample draws its devices in netlist order, so these six are other chips than those of the earlier runs. Over them the untrimmed gain's sigma is 0.53%, inside the project's 1.25%, and the untrimmed pedestal's is 1.63 codes against 1.5 (spread bench, same run), which stands in `signoff/pending`. The thirty-sample run of `make spread` at commit 681d355, with the drawn core, gives 1.53 codes and 1.14% (doc/mismatch.rst, section 9): the gain now meets its budget and the pedestal misses it by 2%. Before the core was drawn the same run gave 1.23 codes and 1.40% at commit 3d7b599, and 1.61 codes and 1.32% at commit 6c637c4, on other draws. The one-device split of `make split` gives the pole-zero path and the first stage's DC feedback 0.75% of the gain sigma and the shaper's later stages and the peak hold about 1.0% (doc/mismatch.rst, section 8).
 
 The idle threshold rose by about a code from the 4.0 to 4.4 codes of the earlier circuits. The two searches of the transistor benches quantise it to whole cycles, and the fractional phase of the crossing moved with the reset level. The robust search of the plan (half-cycle release on every other search) and a re-centred OFFSET are still to come with the control's review findings.
 
-After power-up the CSA settles within about 0.75 ms, and the shaper output reaches its baseline within about 10 ms at the corners (same run) and 11.5 ms at the slowest point found, slow transistors with slow capacitors at 70 C and 3.0 V (hand runs of the start-up bench's deck at commit 1468c95, doc/design_notes.rst), because the baseline holder's capacitor starts empty. A stalled CSA with an empty holder recovers as fast, since a small clamp holds the shaper output below the peak hold's input limit. The control waits 20 ms after reset (START_CYCLES) before its first search. One point of the range, fast transistors with slow resistors and capacitors at -20 C and 3.6 V, stops the start-up deck with "timestep too small" at 0.45 ms and is not measured; it stands in `signoff/pending` under crossings.
+After power-up the CSA settles within about 0.75 ms, and the shaper output reaches its baseline within about 10 ms at the corners (same run) and 11.5 ms at the slowest point found, slow transistors with slow passives at 70 C and 3.0 V (the crossings of `make crossings` at commit 681d355, doc/crossings.rst), because the baseline holder's capacitor starts empty. A stalled CSA with an empty holder recovers as fast, since a small clamp holds the shaper output below the peak hold's input limit. The control waits 20 ms after reset (START_CYCLES) before its first search. Each block's shortest bench meets its rows at the crossings of the specified ranges, among them the cold fast crossing with slow passives, where the start-up bench now runs with a tighter truncation tolerance (doc/crossings.rst, section 4).
 
 ## 3 Layout of the CSA core
 
@@ -104,24 +104,24 @@ Each block's shortest bench runs once at the crossings of the specified ranges (
 
 ## 5 Run time
 
-The whole run of `.ci/run` on a clean clone of commit 2b711c7, with an empty HOME and no other work on the machine, took 18 minutes of wall time on the 8 hardware threads of this machine on 2026-12-23, of which the sign-off took 1063 s, and 128 minutes of user CPU time. That is inside the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes. The whole-channel decks (channel and threshold) are 47% of it.
+The whole run of `.ci/run` on a clean clone of commit 8b5ce0c, with an empty HOME and no other work on the machine, took 17 minutes 50 seconds of wall time on the 8 hardware threads of this machine on 2026-12-24, of which the channel's sign-off took 1027 s in its benches, and 126 minutes of user CPU time. That is inside the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes. The whole-channel decks (channel and threshold) are 47% of it. The drawn core's own configuration (layout, DRC, LVS, its loop row and its planted fault) adds under a minute, and the extracted core with its fingers merged left the benches' time as it was.
 
-The table below gives the time of each bench in that run, as the sum over its runs of the time from each run's deck to the last line of its log. The machine has 8 hardware threads, most were busy for most of the run, and with two threads to a core a run takes longer than it would alone, so these are upper figures. The power bench runs its two decks at once, so its CPU time is about twice the figure given. The whole-channel decks use trap at a tolerance of 1e-3 and the KLU solver, and the trimmed bench is a chain driven by the control's sequence, which together cut the sign-off from about six CPU hours (doc/design_notes.rst).
+The table below gives the time of each bench in that run, as the sum over its runs of the time from each run's deck to the last line of its log (for power and flow, to the command's log). The machine has 8 hardware threads, most were busy for most of the run, and with two threads to a core a run takes longer than it would alone, so these are upper figures. The power bench runs its two decks at once, so its CPU time is about twice the figure given. The whole-channel decks use trap at a tolerance of 1e-3 and the KLU solver, and the trimmed bench is a chain driven by the control's sequence, which together cut the sign-off from about six CPU hours (doc/design_notes.rst).
 
 | Bench | Runs | Simulated | Minutes in the run | Plan's allotment |
 |---|---|---|---|---|
-| channel, whole channel with d_cosim | 6 | 23 us | 49.4 (7.7 to 9.3 a run) | 50 |
-| threshold, whole channel | 3 | 11 us | 11.0 (3.6 to 3.8 a run) | 30 |
-| trimmed, chain on the control's sequence | 9 | 52.1 us | 18.8 | 27 |
-| power, channel and control at transistor level | 1 | 22.5 us and 630 ns | 16.6 | 16 |
-| flow, OpenROAD to routing | 1 | | 9.9 | 10 |
-| spread, short chain, six samples | 6 | 18.6 us | 10.6 | |
-| linearity | 3 | 66 us of the chain | 3.2 | |
-| startup, two front ends | 3 | 50 ms | 2.6 | |
+| channel, whole channel with d_cosim | 6 | 23 us | 49.5 (7.8 to 9.1 a run) | 50 |
+| threshold, whole channel | 3 | 11 us | 10.0 (3.1 to 3.5 a run) | 30 |
+| trimmed, chain on the control's sequence | 9 | 52.1 us | 18.6 | 27 |
+| power, channel and control at transistor level | 1 | 22.5 us and 630 ns | 16.5 | 16 |
+| flow, OpenROAD to routing | 1 | | 9.3 | 10 |
+| spread, short chain, six samples | 6 | 18.6 us | 8.9 | |
+| linearity | 3 | 66 us of the chain | 3.0 | |
+| startup, two front ends | 3 | 50 ms | 2.9 | |
 | shaper | 3 | | 2.0 | |
-| noise | 3 | .noise and 7 us | 1.1 | |
-| ramp, loops, hold, comparator, level_up, baseline_dac, logic | 28 | | 3.7 | |
-| Total | 66 | | 128.9 | 160 |
+| noise | 3 | .noise and 7 us | 1.0 | |
+| ramp, loops, hold, comparator, level_up, baseline_dac, logic | 28 | | 3.4 | |
+| Total | 66 | | 125.1 | 160 |
 
 ## 6 Pins
 
