@@ -86,10 +86,11 @@ The table below lists each finding with its failing case.
      - Six mismatch samples of four whole-channel conversions would not fit
        in CI.
      - serious
-     - One transient per trimmed case with all events back to back, and a
-       CPU table of every bench.
+     - One transient per trimmed case with all events back to back, the
+       drawn core's fingers merged in its extraction, and a CPU table of
+       every bench.
      - trimmed (in CI at every corner and in six samples), CPU table in the
-       README
+       README from the whole CI run on the extracted core
    * - DR-10
      - In d_cosim the control draws nothing from VDDD.
      - serious
