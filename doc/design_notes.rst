@@ -629,12 +629,14 @@ Wiring from IN to FB added to Cf
    The first extraction had 19 fF from IN to FB, mostly from their metal4
    tracks side by side along the channel. Cf rose from 49 to 68 fF, the
    noise bench's gain fell from 15.8 to 11.7 uV/e at tt and the ENC rose
-   from 237 to 283 e. IN and FB now lie at the two ends of the channel, a
+   from 237 to 283 e (``signoff sim`` of the noise bench at tt on the
+   working tree after commit 9c77278, against the schematic core). IN and FB now lie at the two ends of the channel, a
    single finger gets short buses, its pins stand clear of the tap risers,
    and the joined bottom plates of Cf and Cinj reach IN once, away from the
    FB riser. That leaves 3.5 fF, and Cf is drawn at 5.45 um instead of
-   5.65 um so that the total stays at the 48.8 fF of the schematic (and of Cinj) (ENC 241 e at
-   tt, noise bench on the extracted core).
+   5.65 um, so that with its wiring it stays at the 48.8 fF of Cinj. The
+   noise bench on the extracted core then gives 241 e at tt (whole CI run
+   at commit 8b5ce0c).
 
 Whole-channel operating point at ss with the drawn core
    With the extracted core the threshold bench's DC solve at ss failed
@@ -642,8 +644,9 @@ Whole-channel operating point at ss with the drawn core
    with "timestep too small" with IN at 1.16 V, in the CSA's second
    operating point. The same deck with the schematic core converged after
    gmin stepping, and so did the extracted one without its wiring
-   capacitors or its junction areas, so the solve was on an edge rather
-   than wrong. The whole-channel decks (channel, threshold, power) now
+   capacitors or its junction areas (hand runs of the ss deck's start in
+   a copy of its run folder), so the solve was on an edge rather than
+   wrong. The whole-channel decks (channel, threshold, power) now
    give ``.nodeset`` guesses of 2.3 V on IN and the CSA output, which only
    steer the first iterations. The DC solve then converges at once to the
    schematic's point (IN 2.284 V at ss) and the threshold rows are met.

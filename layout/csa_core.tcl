@@ -58,7 +58,7 @@ proc fet {type w l nf gate even odd bulk} {
     # geometry from the generated cell
     load $cell
     select top cell
-    lassign [box values] left bottom right top
+    lassign [box values] - bottom - top
     lassign [expr {$nf == 1 ? {D S} : {D0 S1}}] first second
     findlabel $first
     set x0 [lindex [box values] 0]
@@ -143,7 +143,6 @@ proc fet {type w l nf gate even odd bulk} {
 # wiring adds about 3.5 fF from IN to FB. Cf and Cinj sit in the
 # middle of the middle row, their bottom plates joined and taken to IN once,
 # away from the FB riser. A dummy has both plates on VSS, so LVS drops it.
-load csa
 set cmim [magic::gencell_makecell sg13g2::cap_cmim w 5.65 l 5.65]
 set cf   [magic::gencell_makecell sg13g2::cap_cmim w 5.45 l 5.45]
 load csa
@@ -154,7 +153,7 @@ for {set row -1} {$row <= 1} {incr row} {
         place [expr {$row == 0 && $col == 1 ? $cf : $cmim}] $x $y
         set dir [expr {$row < 0 ? -1 : 1}]
         if {$row == 0 && ($col == 1 || $col == 2)} {
-            # top plate up to its pin, bottom plate down to its pin
+            # top plate up to its pin, the joined bottom plates down from Cinj
             set top_net [expr {$col == 1 ? "fb" : "inj"}]
             rect metal6 [expr {$x + 0.8}] [expr {$y + 2.0}] [expr {$x + 2.44}] [expr {$y + 6.82}]
             pin $top_net [expr {$x + 1.62}] [expr {$y + 6.0}] metal6

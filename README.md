@@ -72,7 +72,7 @@ The charge amplifier's core (input device, cascodes, folding sink and load, feed
 
 ![Drawn CSA core](doc/csa_layout.png)
 
-The devices stand in one row under a channel of metal4 tracks, one a net, which metal3 risers join to each device's pins. The input device is four segments of 18 fingers with a tap column on either side of each (the latch-up rule allows 20 um to a well tie) and a two-finger dummy at each end. Cf and Cinj are cap_cmim units side by side in the middle of a three-by-four array whose other ten units are dummies on VSS. IN and FB run at the two ends of the channel, since any wiring between them adds to Cf. The extraction leaves 3.5 fF from IN to FB, so Cf is drawn at 5.45 um against Cinj's 5.65 um and the feedback capacitance stays at Cinj's 48.8 fF (typical). The core is 523 um by 72 um (37622 um2 by signoff's count).
+The devices stand in one row under a channel of metal4 tracks, one a net, which metal3 risers join to each device's pins. The input device is four segments of 18 fingers with a tap column on either side of each (the latch-up rule allows 20 um to a well tie) and a two-finger dummy at each end. Cf and Cinj are cap_cmim units side by side in the middle of a three-by-four array whose other ten units are dummies on VSS. IN and FB run at the two ends of the channel, since any wiring between them adds to Cf. Magic's extraction of the core at commit 8b5ce0c leaves 3.5 fF from IN to FB, so Cf is drawn at 5.45 um against Cinj's 5.65 um and the feedback capacitance stays at Cinj's 48.8 fF (typical). The core is 519.3 um by 72.5 um, 37622 um2 (signoff's area figure in the whole CI run at 8b5ce0c).
 
 `signoff/csa.toml` signs the core off alone: the kit's KLayout DRC decks, LVS by Magic and netgen against the schematic, and the loop row on the extracted core, with the bias network and the loop's loads as schematics. The netlist that every bench simulates is the project's own extraction: Magic extracts the core flat with capacitance only, and `scripts/merge_fingers.py` merges each device's parallel fingers into one multi-finger device as the schematic draws it, so that a device's mismatch is drawn for its whole area and the DC solve finds the schematic's operating point (doc/design_notes.rst, Layout of the CSA core). signoff checks that this netlist matches the schematic and holds at least half of Magic's own capacitance.
 
@@ -88,7 +88,7 @@ The tests build everything (leaf netlists with xschem, the CSA core's layout and
 
 The project needs `signoff`, its sign-off command, on the PATH, with xschem, Magic, ngspice, Icarus Verilog, Verilator, Yosys, the OpenROAD flow and the IHP SG13G2 kit under `$PDK_ROOT`. CI runs `.ci/run`, which checks for them and calls `make test`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item of `signoff/pending`.
 
-The known-answer tests (`make check`, `tests/run.py` with its cases in `tests/cases/`) run the benches' shared measurement scripts in `bench/measure/` (ENC, INL, Tian loop margin, worst of a set, settling, code reading), the power sum and the spread table on inputs with known answers, and check that a missing or garbled input fails.
+The known-answer tests (`make check`, `tests/run.py` with its cases in `tests/cases/`) run the benches' shared measurement scripts in `bench/measure/` (ENC, INL, Tian loop margin, worst of a set, settling, code reading), the power sum, the spread table and the extraction's finger merger on inputs with known answers, and check that a missing or garbled input fails.
 
 The mismatch spread before trim is run outside CI over thirty fixed-seed samples at tt, and printed sample by sample with its mean and sigma (doc/mismatch.rst):
 
