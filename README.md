@@ -104,7 +104,7 @@ Each block's shortest bench runs once at the crossings of the specified ranges (
 
 ## 5 Run time
 
-The whole run of `.ci/run` on a clean clone of commit 8b5ce0c, with an empty HOME and no other work on the machine, took 17 minutes 50 seconds of wall time on the 8 hardware threads of this machine on 2026-12-24, of which the channel's sign-off took 1027 s in its benches, and 126 minutes of user CPU time. That is inside the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes. The whole-channel decks (channel and threshold) are 47% of it. The drawn core's own configuration (layout, DRC, LVS, its loop row and its planted fault) adds under a minute, and the extracted core with its fingers merged left the benches' time as it was.
+The whole run of `.ci/run` on a clean clone of commit 8b5ce0c, with an empty HOME and no other work on the machine, took 17 minutes 50 seconds of wall time on the 8 hardware threads of this machine on 2026-12-24, of which the channel's sign-off took 1027 s in its benches, and 126 minutes of user CPU time. That is inside the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes. The whole-channel decks (channel and threshold) are 47% of it. The drawn core's own configuration (layout, DRC, LVS, its loop row and its planted fault) adds under a minute, and the extracted core with its fingers merged left the benches' time as it was. Two later whole runs on clean clones, of commit 7cbc564 and of commit 5c447df (documents and a tidy of the layout script that leaves its netlist as it was), gave the same figures and verdicts in 123 and 142 minutes of user CPU, so the same run varies by about 15% on this machine.
 
 The table below gives the time of each bench in that run, as the sum over its runs of the time from each run's deck to the last line of its log (for power and flow, to the command's log). The machine has 8 hardware threads, most were busy for most of the run, and with two threads to a core a run takes longer than it would alone, so these are upper figures. The power bench runs its two decks at once, so its CPU time is about twice the figure given. The whole-channel decks use trap at a tolerance of 1e-3 and the KLU solver, and the trimmed bench is a chain driven by the control's sequence, which together cut the sign-off from about six CPU hours (doc/design_notes.rst).
 
