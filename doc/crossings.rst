@@ -80,8 +80,9 @@ shifter and the conversion control, are run there. The spread bench, the
 short chain from the charge to the untrimmed code, runs once without its
 mismatch samples at the four crossings of slow or fast passives, for
 design review finding DR-49 (the reset gap against the ramp's code). The
-channel, power, trimmed, noise and flow benches are not run at the
-crossings.
+channel, power, trimmed and flow benches are not run at the crossings.
+The noise bench is not part of ``make crossings``, and its ENC at the
+crossings is given in section 2.
 
 Every bench simulates the CSA core from its extracted layout and the other
 blocks from their schematics, as in the sign-off.
@@ -89,8 +90,11 @@ blocks from their schematics, as in the sign-off.
 2 Results
 ---------
 
-Every row was met at every crossing where its bench ran, and every run gave
-its figures, the start-up bench at ff_3v6_m20c_wcs included (section 4).
+Every row of the benches of ``make crossings`` was met at every crossing
+where its bench ran, and every run gave its figures, the start-up bench at
+ff_3v6_m20c_wcs included (section 4). The ENC row of the noise bench
+fails at 70 C with a 3.0 V supply and VDDD at 1.08 V for tt, ss and ff
+transistors, each with the passives of its own corner.
 At the sf crossing of DR-08 the level shifter rises in 1.19 ns and falls in
 3.06 ns into 300 fF, and the whole channel stays quiet at 0.08 fC and
 starts a conversion at 0.15 fC. The smallest margins are the peak hold
