@@ -540,19 +540,19 @@ SETTLE short of five time constants again
 
 Idle threshold a code higher (open)
    With the new reset level, comparator and shaper the idle threshold is
-   5.03, 5.31 and 4.84 codes at tt, ss and ff (channel bench), against
-   4.0 to 4.4 before. The transistor benches search twice, so the park
-   keeps the whole-cycle quantisation of the search, and the crossing's
-   phase within the cycle moved with the reset level. 0.08 fC stays quiet
-   at every corner and 0.15 fC fires at tt and ss (threshold bench). At
-   ff_3v6_70c the threshold is about 0.15 fC, and 0.15 fC fails to start a
-   conversion after some parks (the first park after reset, and just after
-   a refresh search) in whole-channel runs with the product's control,
-   although the threshold bench's single case fires there. The first
-   resets of a search lift the held node for a few microseconds, so some
-   searches count one cycle more, and the whole-cycle count moves the park
-   by half a cycle. The half-cycle release and the re-centred OFFSET of
-   the control's review findings are the fix.
+   5.03, 5.31 and 4.84 codes at tt, ss and ff (channel bench), against 4.0
+   to 4.4 before. The transistor benches search twice, so the park keeps
+   the whole-cycle quantisation of the search, and the crossing's phase
+   within the cycle moved with the reset level. In the threshold bench's
+   single case 0.08 fC stays quiet and 0.15 fC fires at every corner (whole
+   CI run at commit 8b5ce0c). At ff_3v6_70c, though, the threshold is about
+   0.15 fC, and in whole-channel runs with the product's control 0.15 fC
+   fails to start a conversion after some parks (the first park after
+   reset, and just after a refresh search). The first resets of a search
+   lift the held node for a few microseconds, so some searches count one
+   cycle more, and the whole-cycle count moves the park by half a cycle.
+   The half-cycle release and the re-centred OFFSET of the control's review
+   findings are the fix.
 
 Holder slower away from the corner pairing
    The holder's time constant scales as its capacitor times UT over its

@@ -62,7 +62,7 @@ Against the same run with the schematic core (commit 2b711c7) the drawn core low
 
 Over the six locked mismatch samples at tt the untrimmed pedestal is 4.03 to 8.50 codes and the untrimmed gain 35.31 to 35.77 codes/fC (trimmed bench, same run), each with at least two steps of BL and SLOPE to spare. The extracted core lists its devices in another order than the schematic, and each sample draws its devices in netlist order, so these six are other chips than those of the earlier runs. Over them the untrimmed gain's sigma is 0.53%, inside the project's 1.25%, and the untrimmed pedestal's is 1.63 codes against 1.5 (spread bench, same run), which stands in `signoff/pending`. The thirty-sample run of `make spread` at commit 681d355, with the drawn core, gives 1.53 codes and 1.14% (doc/mismatch.rst, section 9): the gain now meets its budget and the pedestal misses it by 2%. Before the core was drawn the same run gave 1.23 codes and 1.40% at commit 3d7b599, and 1.61 codes and 1.32% at commit 6c637c4, on other draws. The one-device split of `make split` gives the pole-zero path and the first stage's DC feedback 0.75% of the gain sigma and the shaper's later stages and the peak hold about 1.0% (doc/mismatch.rst, section 8).
 
-The idle threshold rose by about a code from the 4.0 to 4.4 codes of the earlier circuits. The two searches of the transistor benches quantise it to whole cycles, and the fractional phase of the crossing moved with the reset level. At ff_3v6_70c the threshold is about 0.15 fC, and 0.15 fC fails to start a conversion after some parks (the first park after reset, and just after a refresh search) in whole-channel runs with the product's control, although the threshold bench's single case fired there in the run above (Design notes, section Channel). The robust search of the plan (half-cycle release on every other search) and a re-centred OFFSET are still to come with the control's review findings.
+The idle threshold rose by about a code from the 4.0 to 4.4 codes of the earlier circuits. The two searches of the transistor benches quantise it to whole cycles, and the fractional phase of the crossing moved with the reset level. At ff_3v6_70c 0.15 fC does not always start a conversion, although the threshold bench's single case fired there in the run above (Design notes, section Channel, entry Idle threshold a code higher). The robust search of the plan (half-cycle release on every other search) and a re-centred OFFSET are still to come with the control's review findings.
 
 After power-up the CSA settles within about 0.75 ms, and the shaper output reaches its baseline within about 10 ms at the corners (same run) and 11.5 ms at the slowest point found, slow transistors with slow passives at 70 C and 3.0 V (the crossings of `make crossings` at commit 681d355, doc/crossings.rst), because the baseline holder's capacitor starts empty. A stalled CSA with an empty holder recovers as fast, since a small clamp holds the shaper output below the peak hold's input limit. The control waits 20 ms after reset (START_CYCLES) before its first search. Each block's shortest bench meets its rows at the crossings of the specified ranges, except the ENC, which fails at the 70 C, 3.0 V crossings. At the cold fast crossing with slow passives the start-up bench now runs with a tighter truncation tolerance (doc/crossings.rst, section 4).
 
