@@ -5,12 +5,15 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 # crossings.toml only adds the crossing corners for make crossings
 CONFIGS         := $(filter-out %.limits.toml signoff/crossings.toml,$(SIGNOFF_CONFIGS))
 
+# a Python with the klayout module, as on this machine
+PYTHON_EXE ?= python3
+
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 OPENED    := build/bench/peak_hold_open.spice build/bench/ramp_open.spice
 
-.PHONY: all leaves layout picture rtl test signoff pending channel spread split crossings clean
+.PHONY: all leaves layout reach picture rtl test signoff pending channel spread split crossings clean
 
 all: leaves layout rtl
 
@@ -51,6 +54,12 @@ build/layout/csa.spice: layout/csa_core.tcl scripts/merge_fingers.py
 	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@test -s build/layout/csa.gds || { echo "Magic wrote no csa.gds (build/layout/magic.log)" >&2; exit 1; }
 	python3 scripts/merge_fingers.py build/layout/csa_fingers.spice $@
+
+# every part of the core's active area within 20 um of a tie of its own well
+# (LU.a, LU.b), measured on each part, since the kit's LU.b rule passes an N+
+# shape that any tie reaches at all
+reach: build/layout/csa.spice scripts/tie_reach.py
+	$(PYTHON_EXE) scripts/tie_reach.py build/layout/csa.gds csa
 
 # picture of the drawn core for the datasheet, committed as doc/csa_layout.png
 picture: build/layout/csa.spice scripts/layout_png.py
@@ -107,10 +116,10 @@ pending:
 # known answers of the measurement scripts
 .PHONY: check
 check:
-	python3 tests/run.py
+	$(PYTHON_EXE) tests/run.py
 
 # the open items are printed whatever the sign-off's result, and its status is kept
-test: check
+test: check reach
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	    $(MAKE) --no-print-directory pending; exit $$status
 

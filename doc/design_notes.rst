@@ -600,13 +600,20 @@ Gates shut in by the guard ring
    taken out to the left in metal1, and with tap columns of the script's
    own on both sides.
 
-Well ties too far from the input device (LU.a)
+Well ties too far from the active area (LU.a, LU.b)
    The input device as one row of 72 fingers had a single tap column, and
    its middle was 30 um from a well tie against the 20 um of LU.a, as were
-   the replica MR (10 fingers of 4 um) and the 40 um feedback MOS. The input
-   device is now four segments of 18 fingers and MR two of 5, each with a
-   tap column on either side, and a channel of 20 um or more has a tie strip
-   along its gate. LVS merges the parallel segments.
+   the replica MR (10 fingers of 4 um) and the 40 um feedback MOS. The
+   folding sink (50 fingers of 0.5 um) and its cascode (46 fingers of 1 um)
+   had a substrate tie column at each end only, and parts of their middles
+   were more than 20 um from both (LU.b). The kit's LU.b rule passes an N+
+   shape that any grown tie touches, so its deck did not flag them. The
+   input device is four segments of 18 fingers and MR two of 5, each with a
+   tap column on either side. A device whose two tap columns stand more than
+   36 um apart (the feedback MOS, the folding sink and its cascode) also has
+   a tie strip along its gate bar. LVS merges the parallel segments, and
+   `make reach` (scripts/tie_reach.py) measures every part of the core's
+   active area against both rules.
 
 Tap well and contact ends (NW.e1, M1.c1, TGO.f)
    The first tap columns had 0.5 um of NWell around them against 0.62, their

@@ -76,10 +76,14 @@ proc fet {type w l nf gate even odd bulk} {
     set xl   [expr {$x0 - 2.2}]
     set xt   [expr {$xn + 1.0}]
 
-    # a long channel also gets a tie strip above its gate bar (latch-up)
-    set half [expr {max($w, 1.0) / 2.0}]
-    set ys   [expr {$gate_y + 0.6}]
-    set tie_top [expr {$l >= 20 ? $ys + 0.2 : $half}]
+    # The tap columns at the two ends reach the middle of the active area only
+    # if they stand less than twice the latch-up reach (LU.a, LU.b: 20 um)
+    # apart, so a wider device, long channel or many fingers, also gets a tie
+    # strip above its gate bar. 36 um leaves 2 um of the reach to spare.
+    set half  [expr {max($w, 1.0) / 2.0}]
+    set ys    [expr {$gate_y + 0.6}]
+    set strip [expr {$xt - $xl > 36.0}]
+    set tie_top [expr {$strip ? $ys + 0.2 : $half}]
     set well_top [expr {$tie_top + 0.65}]
 
     # even columns up to the top bus, odd columns down to the bottom bus
@@ -128,7 +132,7 @@ proc fet {type w l nf gate even odd bulk} {
         rect metal1 [expr {$x - 0.08}] [expr {-$half + 0.02}] [expr {$x + 0.08}] [expr {$tie_top - 0.02}]
         pin $bulk $x [expr {$tie_top - 0.3}] metal1
     }
-    if {$l >= 20} {
+    if {$strip} {
         rect $diff $xl [expr {$ys - 0.2}] $xt [expr {$ys + 0.2}]
         rect ${diff}cont $xl [expr {$ys - 0.08}] $xt [expr {$ys + 0.08}]
     }

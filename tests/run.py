@@ -99,6 +99,12 @@ CASES_TABLE = [
                               "X2_w_um": (5.65, None, 1e-6), "C0_ff": (3.5, None, 1e-6)}),
     ("merge_garbled", "merge", {"fail": ["X0_w_um"]}),
     ("merge_missing", "merge", {"fail": ["X0_w_um"]}),
+    ("reach_strip", "reach", {"lu_a_far_parts": (0, None, 0), "lu_b_far_parts": (0, None, 0),
+                              "exit_code": (0, None, 0)}),
+    ("reach_far", "reach", {"lu_a_far_parts": (1, None, 0), "lu_a_far_um2": (40.0, None, 1e-3),
+                            "lu_b_far_parts": (1, None, 0), "lu_b_far_um2": (110.0, None, 1e-3),
+                            "exit_code": (1, None, 0)}),
+    ("reach_no_well", "reach", {"fail": ["lu_a_far_parts", "lu_b_far_parts"]}),
 ]
 
 
@@ -128,7 +134,39 @@ def merged_figures(path):
     return figures
 
 
+def rects_to_gds(source, gds):
+    """Writes the rectangles of a case (layer/datatype x1 y1 x2 y2 in um) as cell top."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    for line in open(source):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        layer, datatype = (int(part) for part in fields[0].split("/"))
+        x1, y1, x2, y2 = (float(value) for value in fields[1:5])
+        top.shapes(layout.layer(layer, datatype)).insert(db.DBox(x1, y1, x2, y2))
+    layout.write(gds)
+
+
 def run_case(name, kind):
+    if kind == "reach":
+        # the script exits 1 for a part out of reach, which is a figure here,
+        # and 2 for an input that it refuses
+        gds = os.path.join(ROOT, "build", "tests", name + ".gds")
+        os.makedirs(os.path.dirname(gds), exist_ok=True)
+        rects_to_gds(os.path.join(ROOT, CASES, name + ".rects"), gds)
+        command = [sys.executable, os.path.join("scripts", "tie_reach.py"), gds, "top"]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if result.returncode not in (0, 1):
+            return result.returncode, {}
+        figures = {"exit_code": float(result.returncode)}
+        for line in result.stdout.splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+        return 0, figures
     if kind == "merge":
         out = os.path.join("build", "tests", name + ".spice")
         os.makedirs(os.path.join(ROOT, "build", "tests"), exist_ok=True)

@@ -72,7 +72,7 @@ The charge amplifier's core (input device, cascodes, folding sink and load, feed
 
 ![Drawn CSA core](doc/csa_layout.png)
 
-The devices stand in one row under a channel of metal4 tracks, one a net, which metal3 risers join to each device's pins. The input device is four segments of 18 fingers with a tap column on either side of each (the latch-up rule allows 20 um to a well tie) and a two-finger dummy at each end. Cf and Cinj are cap_cmim units side by side in the middle of a three-by-four array whose other ten units are dummies on VSS. IN and FB run at the two ends of the channel, since any wiring between them adds to Cf. Magic's extraction of the core at commit 8b5ce0c leaves 3.5 fF from IN to FB, so Cf is drawn at 5.45 um against Cinj's 5.65 um and the feedback capacitance stays at Cinj's 48.8 fF (typical). The core is 519.3 um by 72.5 um, 37622 um2 (signoff's area figure in the whole CI run at 8b5ce0c).
+The devices stand in one row under a channel of metal4 tracks, one a net, which metal3 risers join to each device's pins. The input device is four segments of 18 fingers with a tap column on either side of each (the latch-up rules LU.a and LU.b allow 20 um from any part of the active area to a tie of its well) and a two-finger dummy at each end. A device whose two tap columns stand more than 36 um apart (the feedback MOS, the folding sink and its cascode) also has a tie strip along its gate bar. Cf and Cinj are cap_cmim units side by side in the middle of a three-by-four array whose other ten units are dummies on VSS. IN and FB run at the two ends of the channel, since any wiring between them adds to Cf. Magic's extraction of the core at commit 8b5ce0c leaves 3.5 fF from IN to FB, so Cf is drawn at 5.45 um against Cinj's 5.65 um and the feedback capacitance stays at Cinj's 48.8 fF (typical). The core is 519.3 um by 72.5 um, 37622 um2 (signoff's area figure in the whole CI run at 8b5ce0c).
 
 `signoff/csa.toml` signs the core off alone: the kit's KLayout DRC decks, LVS by Magic and netgen against the schematic, and the loop row on the extracted core, with the bias network and the loop's loads as schematics. The netlist that every bench simulates is the project's own extraction: Magic extracts the core flat with capacitance only, and `scripts/merge_fingers.py` merges each device's parallel fingers into one multi-finger device as the schematic draws it, so that a device's mismatch is drawn for its whole area and the DC solve finds the schematic's operating point (doc/design_notes.rst, Layout of the CSA core). signoff checks that this netlist matches the schematic and holds at least half of Magic's own capacitance.
 
@@ -82,13 +82,13 @@ The main job converts one 6 fC event through the whole channel at typical, with 
 
     make channel
 
-The tests build everything (leaf netlists with xschem, the CSA core's layout and extraction with Magic, the control in Icarus and Verilator and as sg13g2_stdcell cells with Yosys), run the known-answer tests of the project's measurement code, run the sign-off on each configuration in `signoff/`, and print the open items:
+The tests build everything (leaf netlists with xschem, the CSA core's layout and extraction with Magic, the control in Icarus and Verilator and as sg13g2_stdcell cells with Yosys), run the known-answer tests of the project's measurement code, measure the drawn core's latch-up reach (`make reach`), run the sign-off on each configuration in `signoff/`, and print the open items:
 
     make test
 
-The project needs `signoff`, its sign-off command, on the PATH, with xschem, Magic, ngspice, Icarus Verilog, Verilator, Yosys, the OpenROAD flow and the IHP SG13G2 kit under `$PDK_ROOT`. CI runs `.ci/run`, which checks for them and calls `make test`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item of `signoff/pending`.
+The project needs `signoff`, its sign-off command, on the PATH, with xschem, Magic, ngspice, Icarus Verilog, Verilator, Yosys, the OpenROAD flow, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with KLayout's module as `$PYTHON_EXE` (python3 where it is not set). CI runs `.ci/run`, which checks for them, installs KLayout's module from PyPI where that Python lacks it, and calls `make test`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item of `signoff/pending`.
 
-The known-answer tests (`make check`, `tests/run.py` with its cases in `tests/cases/`) run the benches' shared measurement scripts in `bench/measure/` (ENC, INL, Tian loop margin, worst of a set, settling, code reading), the power sum, the spread table and the extraction's finger merger on inputs with known answers, and check that a missing or garbled input fails.
+The known-answer tests (`make check`, `tests/run.py` with its cases in `tests/cases/`) run the benches' shared measurement scripts in `bench/measure/` (ENC, INL, Tian loop margin, worst of a set, settling, code reading), the power sum, the spread table, the extraction's finger merger and the tie reach (`scripts/tie_reach.py`, on small layouts that the tests write from `tests/cases/*.rects`) on inputs with known answers, and check that a missing or garbled input fails.
 
 The mismatch spread before trim is run outside CI over thirty fixed-seed samples at tt, and printed sample by sample with its mean and sigma (doc/mismatch.rst):
 
@@ -188,7 +188,7 @@ BL moves the baseline holder's target by half a code a step, and SLOPE sets the 
 | spice/ | hand-written levels above the leaves: front_end, channel_core and the channel macro |
 | rtl/ | conversion control, its synthesis script and the Verilator run |
 | bench/ | ngspice benches, the logic bench and the control's bench settings |
-| scripts/ | power, logic and flow benches, the gate netlist to SPICE writer, the loop opener, the spread table, the finger merger of the extraction, the layout picture and the crossings run |
+| scripts/ | power, logic and flow benches, the gate netlist to SPICE writer, the loop opener, the spread table, the finger merger of the extraction, the tie reach of the drawn core, the layout picture and the crossings run |
 | flow/ | OpenROAD flow configuration and constraints of the control |
 | signoff/ | locked limits, configuration and open items |
 | bench/measure/ | measurement scripts that the benches source (ENC, INL, loop margin, worst of a set, settling, code) |
