@@ -134,6 +134,16 @@ def merged_figures(path):
     return figures
 
 
+def printed_figures(text):
+    """The 'name = number' lines of a script's output."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
 def rects_to_gds(source, gds):
     """Writes the rectangles of a case (layer/datatype x1 y1 x2 y2 in um) as cell top."""
     import klayout.db as db
@@ -161,12 +171,7 @@ def run_case(name, kind):
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         if result.returncode not in (0, 1):
             return result.returncode, {}
-        figures = {"exit_code": float(result.returncode)}
-        for line in result.stdout.splitlines():
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-        return 0, figures
+        return 0, dict(printed_figures(result.stdout), exit_code=float(result.returncode))
     if kind == "merge":
         out = os.path.join("build", "tests", name + ".spice")
         os.makedirs(os.path.join(ROOT, "build", "tests"), exist_ok=True)
@@ -184,12 +189,7 @@ def run_case(name, kind):
         script = {"power": "power_sum.py", "spread": "spread_table.py"}[kind]
         command = [sys.executable, os.path.join("scripts", script), os.path.join(CASES, name)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures
+    return result.returncode, printed_figures(result.stdout)
 
 
 def judge(expected, code, figures):

@@ -27,7 +27,7 @@ The analog blocks run on VDDA (3.0 to 3.6 V) and the control on VDDD (1.08 to 1.
 
 ## 2 Results
 
-The CSA core is drawn (section 3), and every figure below is simulated with its extracted netlist (Magic, capacitance only, fingers merged). Every other block is simulated from its schematic, since none of them is drawn yet. The figures come from the whole sign-off run of 2026-12-24 (`.ci/run` on a clean clone of commit 8b5ce0c) at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The limit column gives the specification's limit, or the project's own where the specification has none. Of the 2.59 mW, 0.19 mW is the control as kit cells at transistor level without its routed clock tree (3.81 pJ a cycle while waiting, 3.98 pJ while counting, weighted by the counting cycles of the window).
+The CSA core is drawn (section 3), and every figure below is simulated with its extracted netlist (Magic, capacitance only, fingers merged). Every other block is simulated from its schematic, since none of them is drawn yet. The figures come from the whole sign-off run of 2026-12-24 (`.ci/run` on a clean clone of commit 8b5ce0c) at the corners of the specification: tt_3v3_27c, ss_3v0_m20c (3.0 V, -20 C, slow passives) and ff_3v6_70c (3.6 V, 70 C, fast passives). The drawn core has since gained tie strips on its folding sink and cascode (commit 82d23b7), which add 1.6 to 2.8 fF to VSS on F2, SN, NB and VCN1; the whole run of 82d23b7 gave the same verdicts and the same failing figures of the pending rows, and the table was not regenerated from it. The limit column gives the specification's limit, or the project's own where the specification has none. Of the 2.59 mW, 0.19 mW is the control as kit cells at transistor level without its routed clock tree (3.81 pJ a cycle while waiting, 3.98 pJ while counting, weighted by the counting cycles of the window).
 
 | Figure | tt | ss | ff | Bench | Limit |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The charge amplifier's core (input device, cascodes, folding sink and load, feed
 
 ![Drawn CSA core](doc/csa_layout.png)
 
-The devices stand in one row under a channel of metal4 tracks, one a net, which metal3 risers join to each device's pins. The input device is four segments of 18 fingers with a tap column on either side of each (the latch-up rules LU.a and LU.b allow 20 um from any part of the active area to a tie of its well) and a two-finger dummy at each end. A device whose two tap columns stand more than 36 um apart (the feedback MOS, the folding sink and its cascode) also has a tie strip along its gate bar. Cf and Cinj are cap_cmim units side by side in the middle of a three-by-four array whose other ten units are dummies on VSS. IN and FB run at the two ends of the channel, since any wiring between them adds to Cf. Magic's extraction of the core at commit 8b5ce0c leaves 3.5 fF from IN to FB, so Cf is drawn at 5.45 um against Cinj's 5.65 um and the feedback capacitance stays at Cinj's 48.8 fF (typical). The core is 519.3 um by 72.5 um, 37622 um2 (signoff's area figure in the whole CI run at 8b5ce0c).
+The devices stand in one row under a channel of metal4 tracks, one a net, which metal3 risers join to each device's pins. The input device is four segments of 18 fingers with a tap column on either side of each (the latch-up rules LU.a and LU.b allow 20 um from any part of the active area to a tie of its well) and a two-finger dummy at each end. A device whose two tap columns stand more than 36 um apart (the feedback MOS, the folding sink and its cascode) also has a tie strip along its gate bar. Cf and Cinj are cap_cmim units side by side in the middle of a three-by-four array whose other ten units are dummies on VSS. IN and FB run at the two ends of the channel, since any wiring between them adds to Cf. Magic's extraction of the core at commit 8b5ce0c leaves 3.5 fF from IN to FB, so Cf is drawn at 5.45 um against Cinj's 5.65 um and the feedback capacitance stays at Cinj's 48.8 fF (typical). The core is 519.3 um by 72.5 um, 37622 um2 (signoff's area figure in the whole CI runs at 8b5ce0c and at 82d23b7, after the tie strips).
 
 `signoff/csa.toml` signs the core off alone: the kit's KLayout DRC decks, LVS by Magic and netgen against the schematic, and the loop row on the extracted core, with the bias network and the loop's loads as schematics. The netlist that every bench simulates is the project's own extraction: Magic extracts the core flat with capacitance only, and `scripts/merge_fingers.py` merges each device's parallel fingers into one multi-finger device as the schematic draws it, so that a device's mismatch is drawn for its whole area and the DC solve finds the schematic's operating point (doc/design_notes.rst, Layout of the CSA core). signoff checks that this netlist matches the schematic and holds at least half of Magic's own capacitance.
 
@@ -104,7 +104,7 @@ Each block's shortest bench runs once at the crossings of the specified ranges (
 
 ## 5 Run time
 
-The whole run of `.ci/run` on a clean clone of commit 8b5ce0c, with an empty HOME and no other work on the machine, took 17 minutes 50 seconds of wall time on the 8 hardware threads of this machine on 2026-12-24, of which the channel's sign-off took 1027 s in its benches, and 126 minutes of user CPU time. That is inside the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes. The whole-channel decks (channel and threshold) are 47% of it. The drawn core's own configuration (layout, DRC, LVS, its loop row and its planted fault) adds under a minute, and the extracted core with its fingers merged left the benches' time as it was. Two later whole runs on clean clones, of commit 7cbc564 and of commit 5c447df (documents and a tidy of the layout script that leaves its netlist as it was), gave the same figures and verdicts in 123 and 142 minutes of user CPU, so the same run varies by about 15% on this machine.
+The whole run of `.ci/run` on a clean clone of commit 8b5ce0c, with an empty HOME and no other work on the machine, took 17 minutes 50 seconds of wall time on the 8 hardware threads of this machine on 2026-12-24, of which the channel's sign-off took 1027 s in its benches, and 126 minutes of user CPU time. That is inside the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes. The whole-channel decks (channel and threshold) are 47% of it. The drawn core's own configuration (layout, DRC, LVS, its loop row and its planted fault) adds under a minute, and the extracted core with its fingers merged left the benches' time as it was. Two later whole runs on clean clones, of commit 7cbc564 and of commit 5c447df (documents and a tidy of the layout script that leaves its netlist as it was), gave the same figures and verdicts in 123 and 142 minutes of user CPU, so the same run varies by about 15% on this machine. The whole run on a clean clone of commit 82d23b7, after the tie strips of the folding sink and its cascode were added to the drawn core, took 24 minutes 15 seconds of wall time and 175 minutes of user CPU time on 2026-12-25, with the same verdicts and the same failing figures of the pending rows (ENC 224.8 to 263.9 e rms, pedestal sigma 1.63 codes); it is the longest whole run measured so far, 5 minutes inside the 180.
 
 The table below gives the time of each bench in that run, as the sum over its runs of the time from each run's deck to the last line of its log (for power and flow, to the command's log). The machine has 8 hardware threads, most were busy for most of the run, and with two threads to a core a run takes longer than it would alone, so these are upper figures. The power bench runs its two decks at once, so its CPU time is about twice the figure given. The whole-channel decks use trap at a tolerance of 1e-3 and the KLU solver, and the trimmed bench is a chain driven by the control's sequence, which together cut the sign-off from about six CPU hours (doc/design_notes.rst).
 
