@@ -104,7 +104,7 @@ Each block's shortest bench runs once at the crossings of the specified ranges (
 
 ## 5 Run time
 
-The whole run of `.ci/run` on a clean clone of commit 8b5ce0c, with an empty HOME and no other work on the machine, took 17 minutes 50 seconds of wall time on the 8 hardware threads of this machine on 2026-12-24, of which the channel's sign-off took 1027 s in its benches, and 126 minutes of user CPU time. That is inside the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes. The whole-channel decks (channel and threshold) are 47% of it. The drawn core's own configuration (layout, DRC, LVS, its loop row and its planted fault) adds under a minute, and the extracted core with its fingers merged left the benches' time as it was. Two later whole runs on clean clones, of commit 7cbc564 and of commit 5c447df (documents and a tidy of the layout script that leaves its netlist as it was), gave the same figures and verdicts in 123 and 142 minutes of user CPU, so the same run varies by about 15% on this machine. The whole run on a clean clone of commit 82d23b7, after the tie strips of the folding sink and its cascode were added to the drawn core, took 24 minutes 15 seconds of wall time and 175 minutes of user CPU time on 2026-12-25, with the same verdicts and the same failing figures of the pending rows (ENC 224.8 to 263.9 e rms, pedestal sigma 1.63 codes). A second whole run on a clean clone of commit 563e9f8, which changes only the tests' code and documents, took 26 minutes 49 seconds and 183 minutes of user CPU time on the same day, 3 minutes over the 180, with the same verdicts. In that run the channel, threshold and trimmed benches took 1.38, 1.58 and 1.47 times their minutes in the table below. Paired runs of the threshold and startup benches at tt (`signoff sim`), with the cores of b896a3e and 82d23b7 side by side on the idle machine, gave the core with the tie strips 1% to 10% more CPU time, and the same bench varied by up to 37% from one pair to the next. Most of the rise is therefore the machine's speed on the day, a few percent may be the tie strips' capacitance, and the whole run now stands at the 180 CPU minutes.
+The whole run of `.ci/run` on a clean clone of commit 8b5ce0c, with an empty HOME and no other work on the machine, took 17 minutes 50 seconds of wall time on the 8 hardware threads of this machine on 2026-12-24, of which the channel's sign-off took 1027 s in its benches, and 126 minutes of user CPU time. That is inside the 180 CPU minutes that keep a machine with 2 cores inside CI's 120 minutes. The whole-channel decks (channel and threshold) are 47% of it. The drawn core's own configuration (layout, DRC, LVS, its loop row and its planted fault) adds under a minute, and the extracted core with its fingers merged left the benches' time as it was. Two later whole runs on clean clones, of commit 7cbc564 and of commit 5c447df (documents and a tidy of the layout script that leaves its netlist as it was), gave the same figures and verdicts in 123 and 142 minutes of user CPU, so the same run varies by about 15% on this machine. The whole run on a clean clone of commit 82d23b7, after the tie strips of the folding sink and its cascode were added to the drawn core, took 24 minutes 15 seconds of wall time and 175 minutes of user CPU time on 2026-12-25, with the same verdicts and the same failing figures of the pending rows (ENC 224.8 to 263.9 e rms, pedestal sigma 1.63 codes). A second whole run on a clean clone of commit 563e9f8, which changes only the tests' code and documents, took 26 minutes 49 seconds and 183 minutes of user CPU time on the same day, 3 minutes over the 180, with the same verdicts. In that run the channel, threshold and trimmed benches took 1.38, 1.58 and 1.47 times their minutes in the table below. Paired runs of the threshold and startup benches at tt (`signoff sim`), with the cores of b896a3e and 82d23b7 side by side on the idle machine, gave the core with the tie strips 1% to 10% more CPU time, and the same bench varied by up to 37% from one pair to the next. A third whole run on a clean clone of commit 0fcac96 (documents only) took 20 minutes 35 seconds and 143 minutes of user CPU time the same day, with the same verdicts. Most of the spread is therefore the machine's speed from run to run, a few percent may be the tie strips' capacitance, and the same whole run measures 143 to 183 CPU minutes here, about the 180 and once over it.
 
 The table below gives the time of each bench in that run, as the sum over its runs of the time from each run's deck to the last line of its log (for power and flow, to the command's log). The machine has 8 hardware threads, most were busy for most of the run, and with two threads to a core a run takes longer than it would alone, so these are upper figures. The power bench runs its two decks at once, so its CPU time is about twice the figure given. The whole-channel decks use trap at a tolerance of 1e-3 and the KLU solver, and the trimmed bench is a chain driven by the control's sequence, which together cut the sign-off from about six CPU hours (doc/design_notes.rst).
 
